@@ -5,7 +5,7 @@ set test_dir [file dirname [file normalize [info script]]]
 set root_dir [file dirname $test_dir]
 set tests {}
 
-source [file join $root_dir benches lib measure.tcl]
+source [file join $root_dir benches lib bench.tcl]
 
 # harness
 

@@ -378,14 +378,11 @@ test tian_ngspice {
         file delete -force $work
     }
 
-    set names {}
-    foreach name {vv vi ii iv} {
-        lappend names real($name) imag($name)
-    }
-    set freqs [dict get $table frequency]
-    lassign [measure::loop_gain_tian {*}[lmap name $names {dict get $table $name}]] t_re t_im
     set expected [margin_known 100e-6 100e3 16e-12 1e-3 10e3 0.5e-12 0.5e-12]
-    expect_near [measure::phase_margin $freqs $t_re $t_im] $expected 1.0
+    expect_near [bench::probe_phase_margin $table] $expected 1.0
+
+    dict unset table real(vi)
+    expect_error {bench::probe_phase_margin $table} "*no real(vi) column*"
 }
 
 test phase_margin_bad_loop {
@@ -552,6 +549,21 @@ test trim_errors {
     expect_error {measure::trim_search failing_measure} "*code 8 did not converge*"
     expect_error {measure::trim_search {lindex {}}} "*code 16 returned \"\"*"
     expect_error {measure::trim_search [list trim_table [linear_gains -6.0 0.25]] low} "*not a number*"
+}
+
+# lowest, the worst of a bench's margins
+
+test lowest_order {
+    expect_equal [measure::lowest {61.5 84.2}] 61.5
+    expect_equal [measure::lowest {84.2 61.5}] 61.5
+    expect_equal [measure::lowest {85.7 87.2 -3.5}] -3.5
+    expect_equal [measure::lowest {72.0}] 72.0
+}
+
+test lowest_bad_input {
+    expect_error {measure::lowest {84.2 nan}} "*not a number*"
+    expect_error {measure::lowest {84.2 {}}} "*not a number*"
+    expect_error {measure::lowest {}} "*at least 1*"
 }
 
 test best_code_order {

@@ -190,3 +190,19 @@ proc bench::transient {name code input tstop tstart tmax nodes {tone2 {}}} {
     run $name $deck done
     return [measure::read_table [file join [dir] $name.txt]]
 }
+
+# Phase margin from the table of a Tian probe run (columns vv, vi, ii, iv)
+proc bench::probe_phase_margin {table} {
+    set columns {}
+    foreach name {vv vi ii iv} {
+        foreach part {real imag} {
+            set column "$part\($name\)"
+            if {![dict exists $table $column]} {
+                error "probe table holds no $column column"
+            }
+            lappend columns [dict get $table $column]
+        }
+    }
+    lassign [measure::loop_gain_tian {*}$columns] t_re t_im
+    return [measure::phase_margin [dict get $table frequency] $t_re $t_im]
+}

@@ -342,6 +342,18 @@ proc measure::phase_margin {freqs t_re t_im} {
     error "loop gain magnitude never falls through 1"
 }
 
+# Worst (lowest) of several figures, such as a margin over codes
+proc measure::lowest {values} {
+    check_numbers values $values
+    set result [lindex $values 0]
+    foreach value $values {
+        if {$value < $result} {
+            set result $value
+        }
+    }
+    return $result
+}
+
 # spectra of transient records
 
 # Points before the record take its first value, because the window start
