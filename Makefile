@@ -31,12 +31,15 @@ check: netlist gds test
 sim: netlist gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the schematic column of the results table: every filter bench at every corner
-# on the schematic netlists, table in build/signoff/aaf.sim.*/spec/table.md
+# the schematic column of the results table: every filter bench and the block's
+# follower at every corner on the schematic netlists; a missed row exits 1
 SCHEMATIC_BENCHES := trim thd noise supply step stability tone kick
 schematic: netlist
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic | tee build/schematic.log
+	status=0; \
+	signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic > build/schematic.log 2>&1 || status=1; \
+	signoff sim $(BLOCK_CONFIG) follower --schematic >> build/schematic.log 2>&1 || status=1; \
+	cat build/schematic.log; exit $$status
 
 # ota_trim block bench: G per code, its exponent, excess phase at w0
 block: netlist gds

@@ -139,16 +139,16 @@ proc layout::core {} {
     # pair ring
     layout::core_ring 7.14 6.0 19.86 18.77
 
-    # Tail row, symmetric about x = 13.5. M5 and M6 are split into W = 1.5 um
-    # halves so that M5, M6 and the diode M7 all share one centroid, and lvs
-    # merges the halves back into the W = 3 um devices.
+    # Tail row, symmetric about x = 13.5, with the diode halves outside the
+    # tails. Every device keeps the schematic's W = 3 um, because W = 1.5 um
+    # halves fall in another width bin and mirrored 7.7% less current at ss, -40 C.
     set tailTop 4.3
-    set tailX {3.0 6.0 9.0 12.0 15.0 18.0 21.0 24.0}
-    set tailName {dummy_left m7a m5a m6a m6b m5b m7b dummy_right}
-    set tailWidth {3 3 1.5 1.5 1.5 1.5 3 3}
+    set tailX {6.0 9.0 12.0 15.0 18.0 21.0}
+    set tailName {dummy_left m7a m5 m6 m7b dummy_right}
+    set tailWidth {3 3 3 3 3 3}
     # side of the vss source strip, the other strip is the drain
-    set tailSource {0 -1 -1 -1 1 1 1 0}
-    set tailDrain {{} nt s1 s2 s2 s1 nt {}}
+    set tailSource {0 -1 -1 1 1 0}
+    set tailDrain {{} nt s1 s2 nt {}}
     set tailSlot(s1) [expr {$tailTop - 0.4}]
     set tailSlot(s2) [expr {$tailTop - 1.1}]
     set vssLine 0.5
@@ -178,8 +178,8 @@ proc layout::core {} {
 
     # tail gates and diode
     set ntLine [expr {$tailTop + 0.275}]
-    layout::rect metal1 5.02 [expr {$ntLine - 0.115}] 21.98 [expr {$ntLine + 0.115}]
-    layout::core_bus $ntLine [list 21.0 $column(nt)]
+    layout::rect metal1 8.02 [expr {$ntLine - 0.115}] 18.98 [expr {$ntLine + 0.115}]
+    layout::core_bus $ntLine [list 18.0 $column(nt)]
 
     # tail ring with the vss line on its bottom side
     layout::core_ring 1.1 0.415 25.9 5.37

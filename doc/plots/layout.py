@@ -1,0 +1,16 @@
+# Picture of the ota_trim layout for the datasheet, run with KLayout's Python ($PYTHON_EXE)
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layer_properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layer_properties)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 700)
