@@ -68,7 +68,7 @@ make demo     # trims the filter at tt and prints its cutoff, passband gain and 
 make check    # netlists, layout and measurement tests, then the whole sign-off of both configurations
 ```
 
-`make check` builds the netlists and the layout, runs the measurement tests, then `signoff run signoff/ota_trim.toml` and `signoff run signoff/aaf.toml`. CI runs `.ci/run`, which installs what it needs from Debian (Tcl, make), checks the tools below, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. It took 2 min 30 s on 8 cores in its run of 2026-12-25.
+`make check` builds the netlists and the layout, runs the measurement tests, then `signoff run signoff/ota_trim.toml` and `signoff run signoff/aaf.toml`. CI runs `.ci/run`, which installs what it needs from Debian (Tcl, make), checks the tools below, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. It took 2 min 12 s on 8 cores in its run of 2026-12-25, on a clean clone with an empty HOME.
 
 Other targets: `make netlist` (schematic netlists from xschem, and the LVS netlist of ota_trim), `make gds` (build/gds/ota_trim.gds from its Magic script), `make sim BENCH=thd CORNER=ss_hot` (one bench at one corner), `make schematic` (every bench on the schematic, the schematic column above), `make block` (the ota_trim block bench), `make crossings` (the shortest benches at the crossings of the specification's ranges) and `make plots` (doc/plots/response.png, which needs gnuplot, and doc/plots/layout.png).
 
