@@ -60,7 +60,7 @@ proc track {y x0 x1} {
 }
 
 # Joins the pins of one net to a track at height y: a via3 on each pin, a
-# metal4 stub to the track and a via3 there. Returns the track's x extent.
+# metal4 stub to the track and a via3 there. The track reaches any extra x too.
 proc join_pins {y pinlist {extra {}}} {
     set xs $extra
     foreach pin $pinlist {
@@ -73,13 +73,19 @@ proc join_pins {y pinlist {extra {}}} {
     track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
+# port label on a wire of the top cell, centred on (x, y)
+proc tag {net layer x y} {
+    global half
+    box [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+    label $net c $layer
+}
+
 # A pin that becomes a port: a metal4 stub out of the group to y, labelled there
 proc port {net pin y} {
     lassign $pin x pin_y
     layout::via via3 $x $pin_y
     stub $x $pin_y $y
-    box [expr {$x - 0.3}]um [expr {$y - 0.3}]um [expr {$x + 0.3}]um [expr {$y + 0.3}]um
-    label $net c metal4
+    tag $net metal4 $x $y
 }
 
 # bottom channel: vss and nt tracks, the DAC's inputs leave downwards
@@ -105,15 +111,12 @@ foreach net {inp inn} {
 layout::via via3 $trunk $vss_low
 layout::via via3 $trunk $vss_high
 stub $trunk $vss_low $vss_high
-box [expr {$trunk - 0.3}]um [expr {$vss_low - 0.3}]um [expr {$trunk + 0.3}]um [expr {$vss_low + 0.3}]um
-label vss c metal4
+tag vss metal4 $trunk $vss_low
 
 # top channel: vdd across both groups, out leaves upwards
 set vdd_track [expr {$top + 1.5}]
 join_pins $vdd_track [concat [pins mirrors vdd] [pins dac vdd]]
-set x [lindex [pins mirrors vdd] 0 0]
-box [expr {$x - 0.3}]um [expr {$vdd_track - 0.3}]um [expr {$x + 0.3}]um [expr {$vdd_track + 0.3}]um
-label vdd c metal3
+tag vdd metal3 [lindex [pins mirrors vdd] 0 0] $vdd_track
 port out [lindex [pins mirrors out] 0] [expr {$top + 2.7}]
 
 gds write build/gds/ota_trim.gds

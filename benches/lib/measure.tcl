@@ -345,13 +345,7 @@ proc measure::phase_margin {freqs t_re t_im} {
 # Worst (lowest) of several figures, such as a margin over codes
 proc measure::lowest {values} {
     check_numbers values $values
-    set result [lindex $values 0]
-    foreach value $values {
-        if {$value < $result} {
-            set result $value
-        }
-    }
-    return $result
+    return [tcl::mathfunc::min {*}$values]
 }
 
 # spectra of transient records
