@@ -10,7 +10,9 @@ BLOCK_CONFIG := signoff/ota_trim.toml
 
 CROSSINGS := ff_hot_low_supply ss_cold_low_cap ss_hot_low_cap ff_hot_high_cap ff_cold_high_cap
 
-.PHONY: all netlist gds demo test check sim schematic block crossings plots clean
+MODEL_SOURCES := model/aaf_model.sv model/aaf_model_tb.sv
+
+.PHONY: all netlist gds demo lint test check sim schematic block crossings model-table offset drift plots clean
 
 all: netlist gds
 
@@ -18,8 +20,16 @@ all: netlist gds
 demo: netlist gds
 	signoff sim $(CONFIG) demo --corner tt
 
-# measurement tests, then the whole sign-off
-test:
+# the model compiles in Icarus and passes Verilator's lint, both without a warning
+lint: $(MODEL_SOURCES)
+	@mkdir -p build/lint
+	iverilog -g2012 -Wall -o build/lint/aaf_model.vvp $(MODEL_SOURCES) > build/lint/iverilog.log 2>&1 \
+	  || { cat build/lint/iverilog.log; exit 1; }
+	@! test -s build/lint/iverilog.log || { cat build/lint/iverilog.log; echo "lint: iverilog warned" >&2; exit 1; }
+	verilator --lint-only -Wall model/aaf_model.sv
+
+# model lint and the tests of the measurements and the model
+test: lint
 	tclsh tests/run.tcl
 
 # ota_trim's own sign-off first, then the filter on the extracted core
@@ -52,16 +62,41 @@ crossings: netlist
 	  signoff sim benches/crossings.toml trim thd stability --corner $$corner --samples 0 || exit 1; \
 	done 2>&1 | tee build/crossings.log
 
-# plots for the docs: the response from the trim bench at tt (needs gnuplot) and
-# the layout (KLayout's Python)
+# the model's 32-code table at every corner, written into the datasheet
+model-table: netlist gds
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG) model --out build/signoff/model_table | tee build/model_table.log
+	tclsh doc/tables/model_table.tcl build/signoff/model_table/spec/model doc/datasheet.md
+
+# offset after trim at every corner and over the mismatch samples, outside CI
+offset: netlist gds
+	@mkdir -p build
+	set -o pipefail; signoff sim benches/offset.toml offset 2>&1 | tee build/offset.log
+
+# drift after one trim at 27 C at the three process and supply corners, in parallel, outside CI
+DRIFT_CORNERS := tt ss_27 ff_27
+drift: netlist gds
+	@mkdir -p build
+	pids=; for corner in $(DRIFT_CORNERS); do \
+	  signoff sim benches/drift.toml drift --corner $$corner --samples 0 -j 1 --out build/signoff/drift_$$corner \
+	    > build/drift_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(DRIFT_CORNERS:%=build/drift_%.log) | tee build/drift.log; exit $$status
+
+# plots for the docs: the response, the THD spectrum and the step from the trim, thd
+# and step benches at tt (gnuplot), and the layout (KLayout's Python)
 PYTHON_EXE ?= /opt/eda/bin/python3
+PLOT_RUNS := build/signoff/plots/spec
 plots: netlist gds
 	$(PYTHON_EXE) doc/plots/layout.py $(GDS) doc/plots/layout.png
-	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG) trim --corner tt --samples 0 | tee build/plots_trim.log
-	code=$$(sed -n 's/^trim tt: .*code_trimmed=\([0-9]*\).*/\1/p' build/plots_trim.log); \
+	@mkdir -p build/plots
+	set -o pipefail; signoff sim $(CONFIG) trim thd step --corner tt --samples 0 --out build/signoff/plots | tee build/plots/benches.log
+	code=$$(sed -n 's/^trim tt: .*code_trimmed=\([0-9]*\).*/\1/p' build/plots/benches.log); \
 	test -n "$$code" || { echo "plots: no trimmed code in the trim output" >&2; exit 1; }; \
-	gnuplot -e "dir='build/signoff/aaf.sim.trim/spec/trim/tt'; trimmed=$$code" doc/plots/response.gp
+	gnuplot -e "dir='$(PLOT_RUNS)/trim/tt'; trimmed=$$code" doc/plots/response.gp
+	tclsh doc/plots/spectrum.tcl $(PLOT_RUNS)/thd/tt/thd.txt build/plots/spectrum.txt
+	gnuplot -e "table='build/plots/spectrum.txt'" doc/plots/spectrum.gp
+	gnuplot -e "table='$(PLOT_RUNS)/step/tt/step.txt'" doc/plots/step.gp
 
 # netlist (schematic netlists from xschem; build/lvs holds ota_trim without its wire loads)
 netlist: $(NETLISTS) spice/biquad.spice

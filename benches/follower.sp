@@ -1,4 +1,4 @@
-* follower: one ota_trim in unity feedback on the output integrator's load, codes 0 and 31
+* follower: one ota_trim in unity feedback on its slice of C2, codes 0 and 31
 .include spice/biquad.spice
 
 .param code=0
@@ -31,9 +31,8 @@ vin inp 0 0.9
 xdut inp x out code0 code1 code2 code3 code4 pbias vdd 0 ota_trim
 vprobe x out dc 0 ac 1
 iprobe 0 x dc 0 ac 0
-xc2 out 0 c2_array
-cadc out 0 1p
-cwire out 0 20f
+* about the share of C2 and the ADC load that one cell of OTA B's bank drives
+xc2 out 0 c2_slice
 
 .control
 set num_threads=1

@@ -20,17 +20,16 @@ rsource source vin 1k
 xdut vin vout code4 code3 code2 code1 code0 ibias vdd 0 aaf
 cadc vout 0 1p
 
-* OTA B as a follower on its filter load, loop broken at its inverting input
+* OTA B's bank as a follower on its filter load, loop broken at its inverting input
 iref_f 0 ibias_f 10u
 rref_f ibias_f 0 10meg
 xbias_f ibias_f pbias_f vdd 0 bias_gen
 vn1_f n1_f 0 0.9
-xfollower n1_f x out_f code0 code1 code2 code3 code4 pbias_f vdd 0 ota_trim
+xfollower n1_f x out_f code0 code1 code2 code3 code4 pbias_f vdd 0 ota_bank
 vprobe x out_f dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 xc2_f out_f 0 c2_array
 cadc_f out_f 0 1p
-cwire_f out_f 0 20f
 
 * OTA A's inverting input is the other gate on vout; its output is held at mid-supply
 vinp_a inp_a 0 0.9

@@ -8,17 +8,21 @@ proc gain_db {table frequency} {
     return [expr {20 * log10($out / $in)}]
 }
 
-# two tones from 2 us, settled by 12 us, then two periods of 100 kHz
+# Two tones from 2 us, then two periods of 100 kHz from 20 us, once the filter has
+# started (about 13 us after the supply ramp).
 proc tones {name code} {
-    set table [bench::transient $name $code "sin(0.9 0.05 100k 2u)" 32u 12u 2n {vout vin} "sin(0 0.05 4meg 2u)"]
+    set table [bench::transient $name $code "sin(0.9 0.05 100k 2u)" 40u 20u 5n {vout vin} "sin(0 0.05 4meg 2u)"]
     set pass [gain_db $table 1e5]
     set stop [gain_db $table 4e6]
     return [list $pass [expr {$pass - $stop}]]
 }
 
-lassign [tones tone_code16 16] pass reject
-bench::emit pass_code16_db $pass
-bench::emit reject_code16_db $reject
+# code 16 untrimmed is judged at the typical corner alone
+if {[bench::setting CORNER] eq "tt"} {
+    lassign [tones tone_code16 16] pass reject
+    bench::emit pass_code16_db $pass
+    bench::emit reject_code16_db $reject
+}
 
 set code [dict get [bench::trim] code]
 lassign [tones tone_trimmed $code] pass reject
@@ -31,6 +35,6 @@ bench::emit code_trimmed $code
 # step moves the 1 MHz gain by about 0.23 dB. The 200 mVpp figure is printed for the datasheet.
 set small [lindex [bench::gains_10k_1m level_ac "small-signal gain" $code "db(v(vout)/v(vin))"] 1]
 foreach {label amplitude} {20mvpp 0.01 200mvpp 0.1} {
-    set table [bench::transient level_$label $code "sin(0.9 $amplitude 1meg 2u)" 16u 12u 2n {vout vin}]
+    set table [bench::transient level_$label $code "sin(0.9 $amplitude 1meg 2u)" 24u 20u 5n {vout vin}]
     bench::emit level_shift_${label}_db [expr {[gain_db $table 1e6] - $small}]
 }

@@ -12,12 +12,12 @@ for {set code 0} {$code < 32} {incr code} {
         set level [expr {(($code >> $bit) & 1) ? [bench::vdd] : 0}]
         lappend body "alter vcode$bit dc = $level"
     }
-    lappend body "ac dec 40 10k 10meg" "let gdb = db(v(vout))" "wrdata sweep$code.txt gdb"
+    lappend body "ac dec 40 10k 10meg" "let gdb = db(v(vout))" "wrdata sweep$code.txt gdb" "destroy all"
 }
 lappend body "echo RESULT done 1"
 set deck [bench::preamble "* trim sweep"]
 append deck [bench::fixture 0 "dc 0.9 ac 1"]
-append deck [bench::control "set wr_singlescale\nset wr_vecnames\n[join $body \n]"]
+append deck [bench::control "set wr_singlescale\nset wr_vecnames\nsave v(vout)\n[join $body \n]"]
 bench::run sweep $deck done
 
 # cutoff of each code

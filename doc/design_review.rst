@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before design work by working concrete cases through it at the worst corners, with real loads, and by recomputing its budgets. Nothing was simulated in the review itself. The first table keeps its findings, most serious first, with what the design did about each. The second keeps the cases of a later reading of the plan that held. The last two keep the findings of the review of the first landing and of the plan for the drawn core and the model, numbered on from the first table.
+The plan of the filter was reviewed before design work by working concrete cases through it at the worst corners, with real loads, and by recomputing its budgets. Nothing was simulated in the review itself. The first table keeps its findings, most serious first, with what the design did about each. The second keeps the cases of a later reading of the plan that held. The last three keep the findings of the review of the first landing, of the plan for the drawn core and the model, and of the change that made OTA B a bank of twelve cells, numbered on from the first table.
 
 Findings of the plan review
 ---------------------------
@@ -18,18 +18,18 @@ Findings of the plan review
    * - 1
      - high
      - Trim range. With fc(31)/fc(0) = 2.2 and code 16 on 1 MHz at tt, code 31 gives only 1.01 MHz at ss_hot and code 0 gives 0.90 MHz at ff_cold, because the cutoff at a fixed code spreads by a factor of nearly 2 over the corners.
-     - The pair runs in weak inversion, so G follows the tail current (measured exponent 0.92). The DAC base is Nb = 14 units, which gives fc(31)/fc(0) of 2.8 to 2.9, and code 16 lands at 1.09 MHz at tt. Code 31 reaches 1.21 MHz at ss_hot and code 0 stays at 0.74 MHz at ff_cold.
+     - The pair runs in weak inversion, so G follows the tail current (measured exponent 0.92). The DAC base is Nb = 14 units, which gives fc(31)/fc(0) of 2.8 to 2.9, and code 16 lands at 1.12 MHz at tt. On the extracted core with OTA B's bank, code 31 reaches 1.26 MHz at ss_hot and code 0 stays at 0.75 MHz at ff_cold.
      - trim bench, rows cutoff_code0 and cutoff_code31 at every corner; ota_block bench for the exponent
    * - 2
      - high
      - Excess phase. Mirror poles near 20 MHz give about 4 degrees per OTA, which raises the pole Q above 0.81 at ff_cold, code 31.
-     - C1 and C2 are set from simulation for a Q near 0.70 at tt with the 1 pF load counted. The measured excess phase is 2.7 to 3.4 degrees at tt, above the 2 degree design budget, and the pole Q stays at 0.74 or less at every corner.
+     - C1 and C2 are set from simulation for a Q near 0.70 at tt with the 1 pF load counted. The measured excess phase is 3.2 to 4.0 degrees at tt on the extracted core, above the 2 degree design budget, and the pole Q stays at 0.754 or less at every corner.
      - stability bench, rows q_code0 and q_code31 at every corner; ota_block bench prints the excess phase per code
    * - 3
      - high
      - Model rows. A model with only G, output conductance and capacitance reads the cutoff about 2.5% low per degree of excess phase, so the model rows fail.
-     - The model is not built yet. Its description in the datasheet carries one lag pole per OTA fitted from the block bench, trapezoidal integration, and an error taken as a magnitude.
-     - model rows, listed in signoff/pending until the model exists
+     - Each OTA of the model has one lag pole set from the phase of its G at the model's own w0, and the states are integrated with the trapezoidal rule. A first model with the OTA input capacitances counted to ground read 4.2 to 4.6% low at tt. OTA B's pair couples its gates on n1 and vout, so the model now carries that coupling as a capacitance between the nodes, and it reads within 1.7% at every corner.
+     - model bench, rows model_code0, model_code16 and model_code31 at every corner
    * - 4
      - medium
      - Noise. At G = 27 uS the white noise alone is above 100 uVrms and PMOS flicker adds more, so a 120 uVrms budget cannot hold.
@@ -48,8 +48,8 @@ Findings of the plan review
    * - 7
      - low
      - The drift wording named mobility, but a weak-inversion G at constant current drifts with kT/q, about -0.33%/K.
-     - Wording corrected in the datasheet. The drift report belongs to the model, which is not built yet.
-     - model drift report, listed in signoff/pending
+     - Wording corrected in the datasheet. The drift report gives the cutoff over temperature after one trim at 27 °C from the model, with the transistors beside it at both ends at tt.
+     - make drift, drift table in the datasheet
 
 Cases of the second reading
 ---------------------------
@@ -68,12 +68,12 @@ Cases of the second reading
      - tone bench, own row trim_tone_level at every corner
    * - 2
      - The ADC's 1 pF is switched. Reconnected from an old sample, it kicks vout by tens of millivolts, and the filter's loop needs longer than a short acquisition window to restore it.
-     - Still open at 250 ns. The kick bench shows 8.4 mV of sampled error after 250 ns at tt on the extracted core. The datasheet now states a 1 us acquisition time as a requirement on the ADC, which the own row adc_kick_1us holds at every corner. The likely fix for 250 ns is an output buffer, which needs a review of its own.
-     - kick bench, own rows adc_kick (listed in signoff/pending) and adc_kick_1us
+     - OTA B is a bank of 12 ota_trim and C2 is 12 times larger, which keeps w0 and Q and divides the kick by about 12 (doc/notes/adc-kick.md). The error after 250 ns is within half an LSB at every corner.
+     - kick bench, own rows adc_kick and adc_kick_1us at every corner
    * - 3
      - The model agreement rows have only a maximum, so a signed error would pass any model that reads low.
-     - The model is not built. Its error is defined as 100 x abs(f_model - f_transistors) / f_transistors in the datasheet, and its measurement test will use one model that reads low and one that reads high.
-     - model rows, listed in signoff/pending
+     - The error is 100 x abs(f_model - f_transistors) / f_transistors, and its test uses one model that reads low and one that reads high.
+     - test model_error_pct; model rows at every corner
 
 Findings of the review of the first landing
 -------------------------------------------
@@ -92,18 +92,18 @@ The landed filter was read as netlists, benches and waveforms and rerun at cross
    * - 8
      - medium
      - DC offset. vout - vin is about -5 mV at tt, systematic, from the 34 dB OTA gain and the level difference between vout and the mirror nodes, and nothing prints it.
-     - Not built yet. It comes with the model: an offset bench at every corner and over the mismatch samples, reported in the datasheet from the extracted core.
-     - not built yet (listed with the model in signoff/pending)
+     - The offset bench reads vout - vin after trim at every corner and over ten mismatch samples, with no limit. On the extracted core it is -4.5 to -6.5 mV over the corners and -13.0 to +5.9 mV over the samples (sigma 5.7 mV), and the datasheet says where both come from.
+     - make offset (benches/offset.toml), run of 2026-12-25 in the datasheet
    * - 9
      - medium
      - Drift after one trim. Trimmed at 27 °C, the cutoff holds 5% only from about -3 to 58 °C, and no document says so.
-     - Not built yet. The model's drift report gives the cutoff over temperature after one trim at every process and supply corner, checked against transistors at both ends.
-     - not built yet (listed with the model in signoff/pending)
+     - The drift bench trims at 27 °C at tt, ss and ff, then takes the model's cutoff from -40 to 85 °C with the code held, and the transistors' at both ends at tt. One trim holds 5% from -2 to 47 °C with a constant reference and from 4 to 73 °C with a PTAT reference, at all three corners, so the datasheet asks for a new trim after about 20 °C.
+     - make drift (benches/drift.toml), run of 2026-12-25 in the datasheet
    * - 10
      - medium
      - ADC kick. The 250 ns row is unmet and no acquisition time is promised as a met row.
-     - The datasheet states an acquisition time of 1 us with the ADC's capacitor at most 0.2 V from vout, and the own row adc_kick_1us holds the sampled error there to half an LSB of 10 bits. The 250 ns row stays pending.
-     - kick bench, own row adc_kick_1us at every corner (met on the extracted core, 0.32 mV at worst)
+     - OTA B is now a bank of 12 ota_trim and C2 is 12 times larger, which keeps w0 and Q and divides the kick by about 12 (doc/notes/adc-kick.md, reviewed as findings 17 to 19). The datasheet states an acquisition time of 250 ns with the ADC's capacitor at most 0.2 V from vout.
+     - kick bench, own rows adc_kick (250 ns) and adc_kick_1us at every corner
    * - 11
      - medium
      - The leaf schematics were label grids from a writer script, with no wires, so the Krummenacher core could not be read at a review.
@@ -130,8 +130,8 @@ Findings of the review of the plan for the drawn core and the model
    * - 13
      - high
      - A model that reads C1 and C2 from their W and L with a typed-in MIM density is off by about 11% at the cap corners.
-     - Not built yet. The model bench will measure C1 and C2 with an AC run at each corner.
-     - not built yet (model rows in signoff/pending)
+     - The model bench measures C1 and C2, with their wiring estimates and the 1 pF load, by an AC run at each corner, and every other parameter from block runs of the same corner.
+     - model bench in the signoff run of make check, rows model_code0, model_code16 and model_code31 at every corner (1.63% at worst, tt code 0)
    * - 14
      - high
      - A layout fault in the models configuration is refused, and a patched layout script without a build step leaves the clean GDS in place.
@@ -140,10 +140,41 @@ Findings of the review of the plan for the drawn core and the model
    * - 15
      - high
      - A row met on the schematic and missed after extraction could land only by going on the pending list.
-     - Every filter row runs on the extracted core. None was missed after extraction, and none was moved to the pending list. The largest loss of margin is in q_code31, from 0.079 to 0.062 below its limit at ff_hot. A first layout with split tails moved G by 8% at ss_cold and was redrawn (doc/notes/tail-width-bin.md).
+     - Every filter row runs on the extracted core. None was missed after extraction, and none was moved to the pending list. With OTA B's bank the largest loss of margin is in q_code31, from 0.070 to 0.056 below its limit at ff_hot (make schematic and make check, 2026-12-25). A first layout with split tails moved G by 8% at ss_cold and was redrawn (doc/notes/tail-width-bin.md).
      - signoff run signoff/aaf.toml; make schematic for the schematic column
    * - 16
      - medium
      - One ota_trim netlist cannot serve both LVS, which refuses ideal elements, and the schematic runs, which need the wire loads.
      - make writes build/netlist/ota_trim.spice with the wire loads and build/lvs/ota_trim.spice without them (lvs_ignore). The analog configuration takes the second, the filter's the first.
      - lvs of signoff/ota_trim.toml; --schematic runs of signoff/aaf.toml
+
+Findings of the review of OTA B's bank
+--------------------------------------
+
+The change that made OTA B a bank of 12 ota_trim with C2 twelve times larger was read against the specification and the plan by hand calculation, with no simulation. It confirmed the kick, supply and noise arithmetic and found these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 20
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run that covers it
+   * - 17
+     - medium
+     - The bank's 12 inputs and the wiring across it add about 0.7 pF to n1, and each slice of C2 no longer carries part of the fixed 1 pF, so w0 and Q are not quite kept. In a first trial the cutoff at code 31 fell from 1.227 to 1.187 MHz at ss_hot.
+     - C1 went from 20 to 19 units, which gives back what the inputs take. Code 31 reaches 1.256 MHz at ss_hot, and the pole Q is 0.754 or less.
+     - trim bench, row cutoff_code31 at every corner; stability bench, rows q_code0 and q_code31
+   * - 18
+     - medium
+     - CPU time. Every filter bench simulates 13 extracted cells instead of 2, and no run time of the whole sign-off was given.
+     - The transient benches use KLU, the tone bench runs code 16 at tt alone (the only corner whose rows read it) with a 5 ns step, the kick bench closes its switch at 6 us instead of 15 us, and the AC decks keep only the vectors that they read. The model bench characterises the bank as built. The clean-clone CI time is in the README.
+     - .ci/run on a clean clone
+   * - 19
+     - low
+     - Area. Thirteen cells and 115 MIM units need about 0.13 mm2 against the plan's 0.03 mm2. The specification has no area row.
+     - Stated in the datasheet.
+     - none needed
+

@@ -72,9 +72,14 @@ proc bench::fixture {code input {ramp_us 0} {tone2 {}} {adc_load 1}} {
     append text "rsource source vin 1k\n"
     append text "xdut vin vout code4 code3 code2 code1 code0 ibias vdd 0 aaf\n"
     if {$adc_load} {
-        append text "cadc vout 0 1p\n"
+        append text [adc_load]
     }
     return $text
+}
+
+# the ADC's sampling capacitor, tracking
+proc bench::adc_load {} {
+    return "cadc vout 0 1p\n"
 }
 
 # Run one deck in the run folder; the log must be clean and hold every result asked for.
@@ -134,8 +139,15 @@ proc bench::emit {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-proc bench::control {body} {
-    return ".control\nset num_threads=1\n$body\n.endc\n.end\n"
+# KLU runs the thirteen-cell filter about a quarter faster than the default solver,
+# but breaks .noise, so a noise deck asks for sparse.
+proc bench::control {body {solver klu}} {
+    switch -- $solver {
+        klu {set option "option klu\n"}
+        sparse {set option ""}
+        default {error "unknown solver '$solver'"}
+    }
+    return ".control\nset num_threads=1\n$option$body\n.endc\n.end\n"
 }
 
 # Small-signal gain in dB at 10 kHz and at 1 MHz, at one code

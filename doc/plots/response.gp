@@ -8,7 +8,7 @@ set yrange [-40:3]
 set grid
 set xlabel 'frequency (Hz)'
 set ylabel 'gain (dB)'
-set title 'Filter response at tt, schematic (trim bench)'
+set title 'Filter response at tt, extracted core (trim bench)'
 set key bottom left
 plot dir.'/sweep0.txt' using 1:2 skip 1 with lines title 'code 0', \
      dir.'/sweep16.txt' using 1:2 skip 1 with lines title 'code 16', \
