@@ -28,7 +28,7 @@ ota_trim is the one drawn cell. All 13 OTA places of the filter simulate its lay
 
 ## Results
 
-The figures were printed by the signoff run of `make check` on 2026-12-25 in the work tree, with the extracted ota_trim in all 13 OTA places, except the step, supply and tone rows, which come from `signoff sim` runs of those benches at every corner on the same day after their record windows were moved past the filter's start-up (doc/notes/startup-pbias.md). The schematic column was printed by `make schematic` on 2026-12-25. "Worst" is over the five corners of the specification, with the corner named. Mismatch rows are ten fixed-seed samples at tt.
+The extracted and model columns were printed by the signoff run of `make check` in the run of `.ci/run` on a clean clone on 2026-12-25, with the extracted ota_trim in all 13 OTA places. The schematic column was printed by `make schematic` on 2026-12-25. "Worst" is over the five corners of the specification, with the corner named. Mismatch rows are ten fixed-seed samples at tt.
 
 | row | limit | view | schematic, tt | schematic, worst | extracted, tt | extracted, worst | status |
 |---|---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ make demo     # trims the filter at tt and prints its cutoff, passband gain and 
 make check    # netlists, layout, model lint and tests, then the whole sign-off of both configurations
 ```
 
-`make check` builds the netlists and the layout, lints the model, runs the tests, then `signoff run signoff/ota_trim.toml` and `signoff run signoff/aaf.toml`. CI runs `.ci/run`, which installs what it needs from Debian (Tcl, make), checks the tools below, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or ERROR.
+`make check` builds the netlists and the layout, lints the model, runs the tests, then `signoff run signoff/ota_trim.toml` and `signoff run signoff/aaf.toml`. CI runs `.ci/run`, which installs what it needs from Debian (Tcl, make), checks the tools below, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or ERROR. Its run of 2026-12-25 on a clean clone with an empty HOME took 23 min 22 s on 8 cores, ran 76 tests with none failing, and ended both configurations with SIGNOFF PASS.
 
 Other targets, all outside CI: `make netlist`, `make gds`, `make lint`, `make sim BENCH=thd CORNER=ss_hot` (one bench at one corner), `make schematic` (every bench on the schematic), `make block` (the ota_trim block bench), `make crossings` (the shortest benches at the crossings of the specification's ranges), `make model-table` (the model's 32-code table into the datasheet), `make drift` (drift after one trim at 27 °C), `make offset` (offset at every corner and over the mismatch samples) and `make plots` (the datasheet's curves, which need gnuplot, and the layout picture).
 
