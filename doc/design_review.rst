@@ -102,7 +102,7 @@ The landed filter was read as netlists, benches and waveforms and rerun at cross
    * - 10
      - medium
      - ADC kick. The 250 ns row is unmet and no acquisition time is promised as a met row.
-     - OTA B is now a bank of 12 ota_trim and C2 is 12 times larger, which keeps w0 and Q and divides the kick by about 12 (doc/notes/adc-kick.md, reviewed as findings 17 to 19). The datasheet states an acquisition time of 250 ns with the ADC's capacitor at most 0.2 V from vout.
+     - OTA B is now a bank of 12 ota_trim and C2 is 12 times larger, which keeps w0 and Q and divides the kick by about 12 (doc/notes/adc-kick.md; the change was read against the specification and the plan, findings 17 to 19). The datasheet states an acquisition time of 250 ns with the ADC's capacitor at most 0.2 V from vout.
      - kick bench, own rows adc_kick (250 ns) and adc_kick_1us at every corner
    * - 11
      - medium
@@ -170,7 +170,7 @@ The change that made OTA B a bank of 12 ota_trim with C2 twelve times larger was
    * - 18
      - medium
      - CPU time. Every filter bench simulates 13 extracted cells instead of 2, and no run time of the whole sign-off was given.
-     - The transient benches use KLU, the tone bench runs code 16 at tt alone (the only corner whose rows read it) with a 5 ns step, the kick bench closes its switch at 6 us instead of 15 us, and the AC decks keep only the vectors that they read. The model bench characterises the bank as built. The clean-clone CI time is in the README.
+     - The transient benches use KLU, the tone bench runs code 16 at tt alone (the only corner whose rows read it) with a 5 ns step, and the AC decks keep only the vectors that they read. A trial that closed the kick bench's switch at 6 us instead of 15 us was dropped, because vout had not yet started up (doc/notes/startup-pbias.md). The model bench characterises the bank as built. The clean-clone CI time is in the README.
      - .ci/run on a clean clone
    * - 19
      - low
