@@ -75,13 +75,20 @@ proc drift::main {} {
     set anchor [dict get [model_bench::transistor_cutoffs $code] $code]
     bench::emit transistor_fc_27_mhz [expr {$anchor / 1e6}]
 
+    # Both references give 10 uA at 27 C, so the block runs of a temperature and a
+    # current are made once and their parameter rows kept.
+    set characterised [dict create]
     foreach kind {constant ptat} {
         set cutoffs {}
         foreach temp $temperatures {
             set iref [reference $kind $temp]
-            set ota_a [model_bench::characterise ota_trim $temp $iref]
-            set ota_b [model_bench::characterise ota_bank $temp $iref]
-            set rows [model_bench::rows $ota_a $ota_b [model_bench::capacitors $temp]]
+            if {![dict exists $characterised $temp $iref]} {
+                set ota_a [model_bench::characterise ota_trim $temp $iref]
+                set ota_b [model_bench::characterise ota_bank $temp $iref]
+                dict set characterised $temp $iref \
+                    [model_bench::rows $ota_a $ota_b [model_bench::capacitors $temp]]
+            }
+            set rows [dict get $characterised $temp $iref]
             set params [file join $dir drift_${kind}_[label $temp].txt]
             model::write_params $params $rows
             set cutoff [dict get [model::cutoffs $vvp $params $dir] $code]

@@ -31,7 +31,7 @@ proc model_bench::characterise {cell {temp {}} {reference 10u}} {
         {*}[temperature $temp]]
     set needed {}
     foreach code $block::codes {
-        lappend body {*}[block::alter_code $code]
+        lappend body {*}[bench::alter_code $code]
 
         lappend body "alter vinp ac = 1" "ac dec 1 10k 1meg"
         lappend body "let out_current = i(vforce)" "let in_current = i(vinp)" "let other_current = i(vinn)"
@@ -147,27 +147,12 @@ proc model_bench::rows {ota_a ota_b capacitors} {
 
 # Cutoff of the transistor filter at a few codes
 proc model_bench::transistor_cutoffs {codes {temp {}} {reference {}}} {
-    set deck [bench::preamble "* filter response"]
-    append deck [bench::fixture 0 "dc 0.9 ac 1"]
-    set body [list "set wr_singlescale" "set wr_vecnames" "save v(vout)" {*}[temperature $temp]]
+    set setup [temperature $temp]
     if {$reference ne {}} {
-        lappend body "alter iref dc = $reference"
+        lappend setup "alter iref dc = $reference"
     }
-    foreach code $codes {
-        lappend body {*}[block::alter_code $code]
-        lappend body "ac dec 100 10k 10meg" "let gdb = db(v(vout))" "wrdata filter$code.txt gdb" \
-            "destroy all"
-    }
-    lappend body "echo RESULT done 1"
-    append deck [bench::control [join $body \n]]
-    bench::run filter $deck done
-
     set cutoffs [dict create]
-    foreach code $codes {
-        set table [block::read_run filter$code gdb]
-        if {abs([lindex [dict get $table frequency] 0] - 1e4) > 1} {
-            error "filter response at code $code does not start at 10 kHz"
-        }
+    dict for {code table} [bench::response_sweep filter "filter response" $codes 100 $setup] {
         dict set cutoffs $code [measure::cutoff [dict get $table frequency] [dict get $table gdb]]
     }
     return $cutoffs

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set code [dict get [bench::trim] code]
 
 # The operating point is taken 30 us after a supply ramp, because a failed operating
-# point would quietly become a transient one. The filter starts in about 13 us.
+# point would quietly become a transient one. The filter starts within about 12 us.
 set deck [bench::preamble "* offset, code $code"]
 append deck [bench::fixture $code "dc 0.9" 1]
 append deck [bench::control [join {

@@ -2,6 +2,7 @@
 source [file join [file dirname [info script]] lib bench.tcl]
 
 namespace eval block {
+    namespace import ::bench::code_level ::bench::alter_code
     variable codes {}
     for {set code 0} {$code < 32} {incr code} {
         lappend codes $code
@@ -42,18 +43,6 @@ proc block::code_sources {code} {
         append text "vcode$bit code$bit 0 [code_level $code $bit]\n"
     }
     return $text
-}
-
-proc block::code_level {code bit} {
-    return [expr {(($code >> $bit) & 1) ? [bench::vdd] : 0}]
-}
-
-proc block::alter_code {code} {
-    set lines {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines "alter vcode$bit dc = [code_level $code $bit]"
-    }
-    return $lines
 }
 
 proc block::read_run {name columns} {

@@ -9,7 +9,7 @@ proc gain_db {table frequency} {
 }
 
 # Two tones from 2 us, then two periods of 100 kHz from 20 us, once the filter has
-# started (about 13 us after the supply ramp).
+# started (up to about 12 us after the supply ramp).
 proc tones {name code} {
     set table [bench::transient $name $code "sin(0.9 0.05 100k 2u)" 40u 20u 5n {vout vin} "sin(0 0.05 4meg 2u)"]
     set pass [gain_db $table 1e5]

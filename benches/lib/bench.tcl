@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable trim_cache [dict create]
+    namespace export code_level alter_code
 }
 
 # signoff's settings for this run
@@ -56,7 +57,7 @@ proc bench::fixture {code input {ramp_us 0} {tone2 {}} {adc_load 1}} {
     }
     append text "rref ibias 0 10meg\n"
     for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        set level [code_level $code $bit]
         if {$ramp_us > 0} {
             append text "vcode$bit code$bit 0 pwl(0 0 $edge $level)\n"
         } else {
@@ -75,6 +76,19 @@ proc bench::fixture {code input {ramp_us 0} {tone2 {}} {adc_load 1}} {
         append text [adc_load]
     }
     return $text
+}
+
+# level of one code pin, and the alter lines that set a code on the vcode sources
+proc bench::code_level {code bit} {
+    return [expr {(($code >> $bit) & 1) ? [vdd] : 0}]
+}
+
+proc bench::alter_code {code} {
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "alter vcode$bit dc = [code_level $code $bit]"
+    }
+    return $lines
 }
 
 # the ADC's sampling capacitor, tracking
@@ -201,6 +215,37 @@ proc bench::transient {name code input tstop tstart tmax nodes {tone2 {}}} {
         "echo RESULT done 1"] \n]]
     run $name $deck done
     return [measure::read_table [file join [dir] $name.txt]]
+}
+
+# Small-signal response of the filter in dB from 10 kHz to 10 MHz at each of a list of
+# codes, one AC run a code in one deck, after the setup lines (another temperature or
+# reference). Returns a dict of code -> table with the columns frequency and gdb.
+proc bench::response_sweep {name title codes points_per_decade {setup {}}} {
+    set body [list "set wr_singlescale" "set wr_vecnames" "save v(vout)" {*}$setup]
+    foreach code $codes {
+        lappend body {*}[alter_code $code] "ac dec $points_per_decade 10k 10meg" \
+            "let gdb = db(v(vout))" "wrdata $name$code.txt gdb" "destroy all"
+    }
+    lappend body "echo RESULT done 1"
+    set deck [preamble "* $title"]
+    append deck [fixture 0 "dc 0.9 ac 1"]
+    append deck [control [join $body \n]]
+    run $name $deck done
+
+    set tables [dict create]
+    foreach code $codes {
+        set table [measure::read_table [file join [dir] $name$code.txt]]
+        foreach column {frequency gdb} {
+            if {![dict exists $table $column]} {
+                error "$name$code.txt holds no $column column"
+            }
+        }
+        if {abs([lindex [dict get $table frequency] 0] - 1e4) > 1} {
+            error "$title at code $code does not start at 10 kHz"
+        }
+        dict set tables $code $table
+    }
+    return $tables
 }
 
 # Phase margin from the table of a Tian probe run (columns vv, vi, ii, iv)
