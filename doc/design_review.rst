@@ -176,5 +176,5 @@ The change that made OTA B a bank of 12 ota_trim with C2 twelve times larger was
      - low
      - Area. Thirteen cells and 115 MIM units need about 0.13 mm2 against the plan's 0.03 mm2. The specification has no area row.
      - Stated in the datasheet.
-     - none needed
+     - make gds for the cell's size (102 by 74 um) and the unit counts in spice/gen_biquad.tcl; the specification has no area row
 
