@@ -2,44 +2,119 @@
 SHELL := /bin/bash
 CORNER ?= tt
 BENCH ?= trim
-CELLS := ota_trim bias_gen
+CELLS := ota_trim bias_gen trim_tone phase_det
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/lvs/ota_trim.spice
 GDS := build/gds/ota_trim.gds
+SECTIONS := spice/biquad.spice spice/sec_hi.spice spice/sec_lo.spice
 CONFIG := signoff/aaf.toml
+CONFIG4 := signoff/aaf4.toml
 BLOCK_CONFIG := signoff/ota_trim.toml
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+comma := ,
 
 CROSSINGS := ff_hot_low_supply ss_cold_low_cap ss_hot_low_cap ff_hot_high_cap ff_cold_high_cap
 
 MODEL_SOURCES := model/aaf_model.sv model/aaf_model_tb.sv
+RTL_SOURCES := rtl/trim_ctrl.sv
+RTL_TB := rtl/trim_ctrl_tb.sv
+VVP := build/rtl/trim_ctrl.vvp
 
-.PHONY: all netlist gds demo lint test check sim schematic block crossings model-table offset drift plots clean
+.PHONY: all netlist gds rtl demo lint logic test check sim sim4 schematic block blocks nodesets crossings model-table offset drift plots \
+	threshold settle centre cpu-table clean
 
-all: netlist gds
+all: netlist gds rtl
 
 # the filter at tt: trim, then cutoff, passband gain and 4 MHz rejection
 demo: netlist gds
 	signoff sim $(CONFIG) demo --corner tt
 
-# the model compiles in Icarus and passes Verilator's lint, both without a warning
-lint: $(MODEL_SOURCES)
+# the model and the trim logic compile in Icarus and pass Verilator's lint, all without a warning
+lint: $(MODEL_SOURCES) $(RTL_SOURCES) $(RTL_TB)
 	@mkdir -p build/lint
 	iverilog -g2012 -Wall -o build/lint/aaf_model.vvp $(MODEL_SOURCES) > build/lint/iverilog.log 2>&1 \
 	  || { cat build/lint/iverilog.log; exit 1; }
 	@! test -s build/lint/iverilog.log || { cat build/lint/iverilog.log; echo "lint: iverilog warned" >&2; exit 1; }
 	verilator --lint-only -Wall model/aaf_model.sv
+	iverilog -g2012 -Wall -o build/lint/trim_ctrl_tb.vvp $(RTL_SOURCES) $(RTL_TB) > build/lint/trim_ctrl.log 2>&1 \
+	  || { cat build/lint/trim_ctrl.log; exit 1; }
+	@! test -s build/lint/trim_ctrl.log || { cat build/lint/trim_ctrl.log; echo "lint: iverilog warned on trim_ctrl" >&2; exit 1; }
+	verilator --lint-only -Wall $(RTL_SOURCES)
 
-# model lint and the tests of the measurements and the model
-test: lint
+# trim_ctrl as d_cosim loads it
+rtl: $(VVP)
+
+$(VVP): $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL_SOURCES)
+
+build/rtl/trim_ctrl_tb.vvp: $(RTL_SOURCES) $(RTL_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL_SOURCES) $(RTL_TB)
+
+# trim_ctrl's directed testbench in Icarus, then its RTL in d_cosim behind kit buffers
+logic: build/rtl/trim_ctrl_tb.vvp $(VVP)
+	set -o pipefail; vvp -n build/rtl/trim_ctrl_tb.vvp | tee build/rtl/trim_ctrl_tb.log
+	ngspice -b tests/cases/trim_ctrl_cosim.sp > build/rtl/trim_ctrl_cosim.log 2>&1 \
+	  || { tail -30 build/rtl/trim_ctrl_cosim.log; echo "logic: cosim deck failed" >&2; exit 1; }
+	@! grep -E 'mismatched|Unable to open' build/rtl/trim_ctrl_cosim.log >&2 \
+	  || { echo "logic: d_cosim did not load $(VVP)" >&2; exit 1; }
+	@grep -E '^(search_us|window_ns|mismatches) =' build/rtl/trim_ctrl_cosim.log
+
+# lint, the logic's own tests, and the tests of the measurements and the model
+test: lint logic
 	tclsh tests/run.tcl
 
-# ota_trim's own sign-off first, then the filter on the extracted core
-check: netlist gds test
+# ota_trim's own sign-off first, then both filters on the extracted core
+check: netlist gds rtl test
 	signoff run $(BLOCK_CONFIG)
 	signoff run $(CONFIG)
+	signoff run $(CONFIG4)
 
-# one bench at one corner, e.g. make sim BENCH=thd CORNER=ss_hot
+# one bench at one corner, e.g. make sim BENCH=thd CORNER=ss_hot, or make sim4 for aaf4
 sim: netlist gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+sim4: netlist gds rtl
+	signoff sim $(CONFIG4) $(BENCH) --corner $(CORNER)
+
+# Design runs of aaf4's search, outside CI: the filter's phase at its own -3 dB frequency
+# and the threshold ratio at every corner, the settling of G after the top bits' code steps
+# at ss_cold, and the search with the tone centred at 0.81, 0.9 and 0.99 V at tt
+threshold: netlist gds
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG4) threshold --corner $(CORNERS) --out build/signoff/threshold \
+	  2>&1 | tee build/threshold.log
+
+settle: netlist gds
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG4) settle --corner ss_cold --out build/signoff/settle 2>&1 | tee build/settle.log
+
+centre: netlist gds rtl
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG4) centre_081 centre_090 centre_099 --corner tt --samples 0 \
+	  --out build/signoff/centre 2>&1 | tee build/centre.log
+
+# starting guesses for aaf4's operating points: its standby state at code 16 at every corner,
+# written into benches/aaf4/nodesets/ (the nodes of trim_tone and phase_det at tt, every node
+# elsewhere)
+nodesets: netlist
+	@mkdir -p build benches/aaf4/nodesets
+	signoff sim $(CONFIG4) standby_op --corner $(CORNERS) --samples 0 --out build/signoff/standby_op
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  scope=all; [ $$corner = tt ] && scope=cells; \
+	  tclsh benches/aaf4/nodesets.tcl $$corner $$scope build/signoff/standby_op/spec/standby_op/$$corner/standby_op.txt \
+	    > benches/aaf4/nodesets/$$corner.spice || exit 1; \
+	done
+
+# block benches of trim_tone and phase_det at every corner, outside CI
+blocks: netlist
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG4) trim_tone phase_det --corner $(CORNERS) --out build/signoff/blocks \
+	  2>&1 | tee build/blocks.log
+
+# CPU time of the last sign-off of each configuration, bench by bench
+cpu-table:
+	tclsh doc/tables/cpu_table.tcl build/signoff/ota_trim build/signoff/aaf build/signoff/aaf4
 
 # the schematic column of the results table: every filter bench and the block's
 # follower at every corner on the schematic netlists; a missed row exits 1
@@ -99,7 +174,7 @@ plots: netlist gds
 	gnuplot -e "table='$(PLOT_RUNS)/step/tt/step.txt'" doc/plots/step.gp
 
 # netlist (schematic netlists from xschem; build/lvs holds ota_trim without its wire loads)
-netlist: $(NETLISTS) spice/biquad.spice
+netlist: $(NETLISTS) $(SECTIONS)
 
 # layout of ota_trim from its Magic script
 gds: $(GDS)
@@ -110,7 +185,7 @@ $(GDS): layout/ota_trim.tcl layout/common.tcl layout/core.tcl layout/mirrors.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota_trim.tcl < /dev/null
 	@test -s $@ || { echo "ota_trim: magic wrote no GDS" >&2; exit 1; }
 
-spice/biquad.spice: spice/gen_biquad.tcl
+$(SECTIONS) &: spice/gen_biquad.tcl
 	tclsh $<
 
 PDK_ROOT ?= /opt/pdk

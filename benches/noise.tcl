@@ -10,6 +10,18 @@ namespace eval noise {
         reference {^rref$}
         source {^rsource$}
     }
+    variable groups_aaf4 {
+        sec_hi_ota_a {\.xhi\.xa\.}
+        sec_hi_ota_b {\.xhi\.xb\.}
+        sec_lo_ota_a {\.xlo\.xa\.}
+        sec_lo_ota_b {\.xlo\.xb\.}
+        bias_gen {\.xbias\.}
+        trim_tone {\.xtone\.}
+        phase_det {\.xdet\.}
+        buffers {\.xbuf_}
+        reference {^rref$}
+        source {^rsource$}
+    }
 }
 
 # Input-referred noise of each group in volts rms, split into flicker and white, from

@@ -21,13 +21,13 @@ cadc vout 0 1p
 .control
 set num_threads=1
 save i(vdd) v(vout)
-tran 10n 25u
-meas tran idd avg i(vdd) from=20u to=25u
+tran 10n 10u
+meas tran idd avg i(vdd) from=8u to=10u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 
 * start-up: vout within 1 mV of where it ends
-meas tran settled avg v(vout) from=24u to=25u
+meas tran settled avg v(vout) from=9u to=10u
 let near = settled - 1m
 meas tran startup when v(vout)=near rise=1
 let startup_us = startup * 1e6

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before design work by working concrete cases through it at the worst corners, with real loads, and by recomputing its budgets. Nothing was simulated in the review itself. The first table keeps its findings, most serious first, with what the design did about each. The second keeps the cases of a later reading of the plan that held. The last three keep the findings of the review of the first landing, of the plan for the drawn core and the model, and of the change that made OTA B a bank of twelve cells, numbered on from the first table.
+The plan of the filter was reviewed before design work by working concrete cases through it at the worst corners, with real loads, and by recomputing its budgets. Nothing was simulated in the review itself. The first table keeps its findings, most serious first, with what the design did about each. The second keeps the cases of a later reading of the plan that held. The next three keep the findings of the review of the first landing, of the plan for the drawn core and the model, and of the change that made OTA B a bank of twelve cells, numbered on from the first table. The last two keep the findings of the review of the second landing and of the review of the plan for the fourth-order filter aaf4, numbered on again.
 
 Findings of the plan review
 ---------------------------
@@ -178,3 +178,73 @@ The change that made OTA B a bank of 12 ota_trim with C2 twelve times larger was
      - Stated in the datasheet.
      - make gds for the cell's size (102 by 74 um) and the unit counts in spice/gen_biquad.tcl; the specification has no area row
 
+
+Findings of the review of the second landing
+--------------------------------------------
+
+The drawn core and the model were read as layout, netlists, benches and logs, CI was rerun on a clean clone, and the filter was run again at crossings of the specification's ranges. No row was missed. These are the faults that an integrator or the next product would meet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 20
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run that covers it
+   * - 20
+     - high
+     - CPU time. aaf's sign-off took about 192 core-minutes, 30 minutes of wall time on 8 cores but about 95 on 2, and a fourth-order configuration would add as much again, past CI's limit of 120 minutes.
+     - Each filter's configuration has a budget of 100 core-minutes, kept bench by bench in doc/notes/cpu-budget.md. The trim procedure runs as one ngspice session (about 0.5 s a code after the first), the trim bench reads it from its own 32-code sweep, and every transient starts its work after 5 us and stops when its figure is in hand (thd two periods from 6 us at a 50 ns step, tone one period from 6 us at 10 ns, step and kick at 6 us). Every locked row keeps its corners and samples.
+     - the table in doc/notes/cpu-budget.md, from the clean-clone CI run named there
+   * - 21
+     - medium
+     - Start-up. pbias drives about 20 pF of DAC gates from the 1 uA of bias_gen, so vout settles 9 to 12 us after the supply ramp and slowly after every code change, which a search that changes the code every few microseconds cannot afford.
+     - bias_gen mirrors the full 10 uA into a PMOS diode of 130 DAC units, so each unit still carries 77 nA and pbias settles ten times faster. vout is within 1 mV 3.4 us after the start of the ramp at tt and 3.8 us at ss_cold (doc/notes/startup-pbias.md). The supply current at code 16 rises by 9 uA to 178 uA.
+     - step bench of aaf (startup_us at every corner), autotrim bench of aaf4 (startup_us at every corner), supply row idd_code16 at tt
+   * - 22
+     - medium
+     - Drift after one trim. The cutoff holds 5% only over about 50 °C after one trim at 27 °C, so the MCU must trim again after about 20 °C of change, and with aaf that means running the trim procedure itself.
+     - aaf4 searches its own code: the MCU pulses start, waits for busy to fall (about 24 us at 16 MHz) and keeps auto high. The README says so. A reference that mixes constant and PTAT current is left for later.
+     - autotrim bench of aaf4 (search_us); make drift for aaf's band
+
+Findings of the review of the plan for aaf4
+-------------------------------------------
+
+The plan for the fourth-order filter and the draft of its locked rows were read against the specification and the measured second-order filter, by hand calculation and with arithmetic on the ideal transfer functions. The plan was fixed before design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 20
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run that covers it
+   * - 23
+     - high
+     - The search aimed at 180 degrees of lag, while the transistor filter was expected to lag about 194 degrees at its own -3 dB frequency, so it would land near 1.06 MHz. At ff_hot the spread of the excess phase, a slow tone path, rounding and the decision error would add to 6%.
+     - The threshold is the transistor filter's own sampled difference at a 1 MHz cutoff at tt, made as a ratio of two capacitors in phase_det (10 units on the tone node against 31 on vout), and the tone settles into OTA A within 2 ns. The measured phase at the cutoff is -180.4 degrees at tt, but it spreads from -175.5 to -185.6 degrees over the corners (doc/notes/aaf4-threshold.md), twice the spread budgeted. That spread is named as the limit of the search at the corners.
+     - make threshold; trim_tone's block bench (settle_ns); rows function_search_tt and function_search
+   * - 24
+     - high
+     - CPU time. aaf4 repeats aaf's benches on 13 extracted cells and adds a search transient, which with aaf's sign-off would need at least 300 core-minutes.
+     - The budget of finding 20 holds for aaf4 too. The search's clock reaches trim_ctrl as a digital signal, which takes less than half the time of a clock made of voltages (doc/notes/aaf4-logic-in-ngspice.md), the search waits are 2.4 us a bit, the clock stops after the search, and the search transient runs at a 20 ns maximum step. The first full sign-off of aaf4 still took 126 core-minutes, because every operating point fell back to gmin stepping and the stability deck lost KLU on each reset; nodesets of the standby state, KLU kept in force and single cells with m for the follower banks brought it under budget (doc/notes/aaf4-operating-points.md). aaf4's transient mismatch rows take five samples.
+     - the table in doc/notes/cpu-budget.md
+   * - 25
+     - high
+     - With the cells taking the pins while auto is low, and auto raised only after the search, every trial would be made at the pin code and the search would return 0 or 31.
+     - While busy is high the cells take the trial code whatever auto is, and tcode changes only when a search ends.
+     - trim_ctrl's testbench (make test); autotrim bench, which keeps auto low through the search
+   * - 26
+     - medium
+     - A fixed offset of the threshold is not half a code step at every code, so rounding by threshold alone spans -3.4 to +1.7% at ff_cold.
+     - After the five bits one more window spans the change from code k to k + 1, so the sampled difference holds the sum of both codes' differences, and the code nearer the threshold is kept.
+     - trim_ctrl's testbench (rounding both ways, every carry); autotrim bench against the trim bench's best code
+   * - 27
+     - medium
+     - The MSB's code change kicks pbias in all 13 DACs, which with 1 uA in bias_gen would leave about 2.5% of G error after 3 us.
+     - The settle bench steps the code as the search does at ss_cold and reads G within 0.5% 376 to 429 ns after the steps of bits 4 and 3, with bias_gen's 10 uA diode. Every bit waits 2.4 us (doc/notes/aaf4-settling-waits.md).
+     - make settle

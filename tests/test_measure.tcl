@@ -289,6 +289,21 @@ test gain_at_interpolation {
     expect_near [measure::gain_at $freqs $values 1e5] -30.0 1e-12
 }
 
+test point_index_found {
+    # a sweep of 40 points a decade lands on 1 MHz within rounding, first and last points too
+    set freqs {1e4 9.999999e5 1.059254e6 1e7}
+    expect_equal [measure::point_index $freqs 1e6] 1
+    expect_equal [measure::point_index $freqs 1e4] 0
+    expect_equal [measure::point_index $freqs 1e7] 3
+    expect_equal [measure::point_index {1e4 1.0000004e6 2e6} 1e6] 1
+}
+
+test point_index_missing {
+    expect_error {measure::point_index {1e4 5e5 1.1e6} 1e6} "*no point at*"
+    expect_error {measure::point_index {1e4 1.00001e6} 1e6} "*no point at*"
+    expect_error {measure::point_index {1e4 abc} 1e6} "*"
+}
+
 test integer_frequencies {
     # frequencies and gains as integers, as wrdata can print them
     expect_near [measure::gain_at {1000 4000 100000} {0 -10 -30} 1500] [expr {-10.0 * log(1.5) / log(4.0)}] 1e-9
@@ -607,4 +622,121 @@ test fit_slope_bad_input {
     expect_error {measure::fit_slope {1} {2}} "*at least 2*"
     expect_error {measure::fit_slope {2 2 2} {1 2 3}} "*all x values are equal*"
     expect_error {measure::fit_slope {1 2 3} {1 2}} "*values*"
+}
+
+# settling_time
+
+proc exponential_step {tau from to t_edge t_end dt} {
+    set times {}
+    set values {}
+    set count [expr {round($t_end / $dt)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i * $dt}]
+        lappend times $t
+        if {$t <= $t_edge} {
+            lappend values $from
+        } else {
+            lappend values [expr {$to + ($from - $to) * exp(-($t - $t_edge) / $tau)}]
+        }
+    }
+    return [list $times $values]
+}
+
+test settling_time_exponential {
+    # a step from 1 to 2 with tau = 100 ns: within 0.5% of 2 after tau * ln(100)
+    lassign [exponential_step 100e-9 1.0 2.0 1e-6 5e-6 1e-9] times values
+    expect_relative [measure::settling_time $times $values 1e-6 5e-6 0.005 0.5e-6] [expr {100e-9 * log(100)}] 0.01
+    # a falling step from 2 to 1: within 0.5% of 1 after tau * ln(200)
+    lassign [exponential_step 100e-9 2.0 1.0 1e-6 5e-6 1e-9] times values
+    expect_relative [measure::settling_time $times $values 1e-6 5e-6 0.005 0.5e-6] [expr {100e-9 * log(200)}] 0.01
+    # twice the time constant gives twice the time
+    lassign [exponential_step 200e-9 2.0 1.0 1e-6 5e-6 1e-9] times values
+    expect_relative [measure::settling_time $times $values 1e-6 5e-6 0.005 0.5e-6] [expr {200e-9 * log(200)}] 0.01
+}
+
+test settling_time_bad_input {
+    lassign [exponential_step 100e-9 1.0 2.0 1e-6 5e-6 1e-9] times values
+    expect_error {measure::settling_time $times $values 5e-6 1e-6 0.005 0.5e-6} "*t_edge*"
+    expect_error {measure::settling_time $times $values 1e-6 9e-6 0.005 0.5e-6} "*does not span*"
+    expect_error {measure::settling_time $times [lrange $values 1 end] 1e-6 5e-6 0.005 0.5e-6} "*"
+    expect_error {measure::settling_time $times $values 1e-6 5e-6 abc 0.5e-6} "*"
+}
+
+# square_difference
+
+proc flat_response {magnitude phase_deg} {
+    set freqs {}
+    set re {}
+    set im {}
+    foreach f {1e5 1e6 1e7 1e8 1e9} {
+        lappend freqs $f
+        lappend re [expr {$magnitude * cos($phase_deg * acos(-1) / 180)}]
+        lappend im [expr {$magnitude * sin($phase_deg * acos(-1) / 180)}]
+    }
+    return [list $freqs $re $im]
+}
+
+proc square_series {delay_fraction nharm} {
+    set sum 0.0
+    for {set n 1} {$n <= $nharm} {incr n 2} {
+        set sum [expr {$sum + 4.0 / ($n * acos(-1)) * sin(2 * acos(-1) * $n * $delay_fraction)}]
+    }
+    return $sum
+}
+
+test square_difference_flat {
+    # no filter: the difference is the square wave's own, a quarter period after the edges
+    lassign [flat_response 1.0 0.0] freqs re im
+    expect_near [measure::square_difference $freqs $re $im 1e6 250e-9 250e-9 9] [square_series 0.25 9] 1e-9
+    expect_near [measure::square_difference $freqs $re $im 1e6 250e-9 250e-9 201] 1.0 0.01
+    # half the magnitude halves it
+    lassign [flat_response 0.5 0.0] freqs re im
+    expect_near [measure::square_difference $freqs $re $im 1e6 250e-9 250e-9 9] [expr {0.5 * [square_series 0.25 9]}] 1e-9
+}
+
+test square_difference_phase {
+    # 180 degrees of lag turns the sign; 90 degrees at a zero delay gives -(4/pi) sum 1/n
+    lassign [flat_response 1.0 -180.0] freqs re im
+    expect_near [measure::square_difference $freqs $re $im 1e6 62.5e-9 62.5e-9 1] [expr {-4 / acos(-1) * sin(acos(-1) / 8)}] 1e-9
+    lassign [flat_response 1.0 -90.0] freqs re im
+    expect_near [measure::square_difference $freqs $re $im 1e6 0 0 3] [expr {-4 / acos(-1) * (1 + 1 / 3.0)}] 1e-9
+    # the lag of a later sample against an earlier one, in both orders
+    lassign [flat_response 1.0 0.0] freqs re im
+    set early [measure::square_difference $freqs $re $im 1e6 50e-9 50e-9 1]
+    set late [measure::square_difference $freqs $re $im 1e6 100e-9 100e-9 1]
+    expect_true {$late > $early}
+    # unequal delays, in both orders: the mean of the two symmetric cases
+    set both [measure::square_difference $freqs $re $im 1e6 50e-9 100e-9 1]
+    set swapped [measure::square_difference $freqs $re $im 1e6 100e-9 50e-9 1]
+    expect_near $both [expr {($early + $late) / 2}] 1e-12
+    expect_near $swapped $both 1e-12
+}
+
+test square_difference_bad_input {
+    lassign [flat_response 1.0 0.0] freqs re im
+    expect_error {measure::square_difference $freqs $re $im 1e10 0 0 3} "*outside*"
+    expect_error {measure::square_difference $freqs [lrange $re 1 end] $im 1e6 0 0 3} "*"
+    expect_error {measure::square_difference $freqs $re $im 1e6 0 0 0} "*positive integer*"
+    expect_error {measure::square_difference $freqs $re $im abc 0 0 3} "*"
+    expect_error {measure::square_difference $freqs $re $im 1e6 0 abc 3} "*"
+}
+
+# crossings
+
+test crossings_square {
+    # a square wave of period 4 between 0 and 2, edges one unit long
+    set times {0 1 2 3 4 5 6 7 8}
+    set values {0 2 2 0 0 2 2 0 0}
+    expect_equal [measure::crossings $times $values 1.0 rise] {0.5 4.5}
+    expect_equal [measure::crossings $times $values 1.0 fall] {2.5 6.5}
+    # a level nearer the top moves rising edges later and falling ones earlier
+    expect_equal [measure::crossings $times $values 1.5 rise] {0.75 4.75}
+    expect_equal [measure::crossings $times $values 1.5 fall] {2.25 6.25}
+}
+
+test crossings_bad_input {
+    expect_error {measure::crossings {0 1 2} {0 1 0} 0.5 up} "*rise or fall*"
+    expect_error {measure::crossings {0 1 2} {0 1} 0.5 rise} "*"
+    expect_error {measure::crossings {0 1 2} {0 x 0} 0.5 rise} "*"
+    expect_equal [measure::crossings {0 1 2} {0 0.2 0} 0.5 rise] {}
 }

@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Reference mirror, 10:1 into the PMOS diode} -140 -440 0 0 0.3 0.3 {}
-T {MN0: ten units take the 10 uA reference, MN1 is one unit, so 1 uA.
-MP0: thirteen units equal to a DAC unit (W/L = 1/4),
-so a DAC unit carries 1 uA / 13 = 77 nA and code 16 sits near 1.1 MHz at tt} -140 -400 0 0 0.2 0.2 {}
+T {Reference mirror, 1:1 into the PMOS diode} -140 -440 0 0 0.3 0.3 {}
+T {MN0: ten units take the 10 uA reference, MN1 is ten more, so 10 uA.
+MP0: 130 units equal to a DAC unit (W/L = 1/4), so a DAC unit carries
+10 uA / 130 = 77 nA and code 16 sits near 1.1 MHz at tt. The full 10 uA
+charges the 20 pF of DAC gates on pbias in about 1.5 us at start-up} -140 -400 0 0 0.2 0.2 {}
 
 C {ipin.sym} -120 -100 0 0 {name=p1 lab=ibias sim_pinnumber=1}
 C {opin.sym} 300 -160 0 0 {name=p2 lab=pbias sim_pinnumber=2}
@@ -16,7 +17,7 @@ C {iopin.sym} -120 60 0 1 {name=p4 lab=vss sim_pinnumber=4}
 
 N -120 -300 200 -300 {lab=vdd}
 N 200 -300 200 -250 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -220 0 0 {name=MP0[12:0]
+C {sky130_fd_pr/pfet_01v8.sym} 180 -220 0 0 {name=MP0[129:0]
 L=4
 W=1
 nf=1
@@ -37,7 +38,7 @@ N 200 -160 120 -160 {lab=pbias}
 N 200 -160 300 -160 {lab=pbias}
 N 200 -160 200 -70 {lab=pbias}
 
-C {sky130_fd_pr/nfet_01v8.sym} 180 -40 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 180 -40 0 0 {name=MN1[9:0]
 L=2
 W=3
 nf=1

@@ -6,7 +6,23 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable trim_cache [dict create]
+    variable product aaf
     namespace export code_level alter_code
+}
+
+# The filter under test: aaf, or aaf4 with its logic held still (the analog part with its
+# kit buffers, the control lines in normal mode and the code lines from the pins).
+proc bench::use {name} {
+    variable product
+    if {$name ni {aaf aaf4}} {
+        error "no filter named '$name'"
+    }
+    set product $name
+}
+
+# bench script argument: the filter, aaf when none is given
+proc bench::use_argument {} {
+    use [expr {$::argc > 0 ? [lindex $::argv 0] : "aaf"}]
 }
 
 # signoff's settings for this run
@@ -28,12 +44,53 @@ proc bench::vdd {} {
 # models, cells and the SPICE levels above them
 proc bench::preamble {title} {
     variable root
+    variable product
     set text "$title\n"
     append text ".include [setting HEADER]\n"
     append text ".include [setting NETLIST]\n"
-    append text ".include [file join $root spice biquad.spice]\n"
-    append text ".include [file join $root spice aaf.spice]\n"
+    if {$product eq "aaf"} {
+        append text ".include [file join $root spice biquad.spice]\n"
+        append text ".include [file join $root spice aaf.spice]\n"
+    } else {
+        append text ".include [standard_cells]\n"
+        append text ".include [file join $root spice sec_hi.spice]\n"
+        append text ".include [file join $root spice sec_lo.spice]\n"
+        append text ".include [file join $root spice aaf4.spice]\n"
+    }
     return $text
+}
+
+# The kit standard cells that aaf4 uses, copied from the kit's library into the run folder
+# once, because the whole library takes seconds to read.
+proc bench::standard_cells {{names {sky130_fd_sc_hd__buf_2}}} {
+    set path [file join [dir] standard_cells.spice]
+    if {[file exists $path]} {
+        return $path
+    }
+    set library [file join [setting_or_default PDK_ROOT /opt/pdk] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    set out "* kit standard cells, copied from $library\n"
+    foreach name $names {
+        set first [string first "\n.subckt $name " $text]
+        set last [string first "\n.ends" $text $first]
+        if {$first < 0 || $last < 0} {
+            error "the kit's library holds no cell $name"
+        }
+        append out [string range $text $first+1 $last+5]\n
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $out
+    close $channel
+    return $path
+}
+
+proc bench::setting_or_default {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
 }
 
 # Code pins, the reference, the supply, the 1 kOhm source and the 1 pF ADC load.
@@ -71,11 +128,137 @@ proc bench::fixture {code input {ramp_us 0} {tone2 {}} {adc_load 1}} {
         append text "vtone2 tone2 0 $tone2\n"
     }
     append text "rsource source vin 1k\n"
-    append text "xdut vin vout code4 code3 code2 code1 code0 ibias vdd 0 aaf\n"
+    append text [dut $ramp_us]
     if {$adc_load} {
         append text [adc_load]
     }
     return $text
+}
+
+# The filter. aaf4's control lines stay in normal mode: busy, tone and latch low, az high.
+# Without a supply ramp, aaf4's operating points start from the nodesets of its standby
+# state at the run's corner (benches/aaf4/nodesets/, written by make nodesets).
+proc bench::dut {ramp_us} {
+    variable product
+    variable root
+    if {$product eq "aaf"} {
+        return "xdut vin vout code4 code3 code2 code1 code0 ibias vdd 0 aaf\n"
+    }
+    set vdd [vdd]
+    set text ""
+    foreach {line level} [list busy 0 tone 0 az $vdd latch 0] {
+        if {$ramp_us > 0 && $level != 0} {
+            append text "v$line ${line}_in 0 pwl(0 0 [format %gu $ramp_us] $level)\n"
+        } else {
+            append text "v$line ${line}_in 0 $level\n"
+        }
+    }
+    append text "xdut vin vout ibias busy_in tone_in az_in latch_in code4 code3 code2 code1 code0 dec vdd 0 vdd 0 aaf4_analog\n"
+    if {$ramp_us == 0} {
+        append text ".include [nodesets]\n"
+    }
+    return $text
+}
+
+# The nodesets of aaf4 at the run's corner; a mismatch sample takes those of its corner.
+proc bench::nodesets {} {
+    variable root
+    set corner [setting CORNER]
+    regsub {_sample_[0-9]+$} $corner {} corner
+    set path [file join $root benches aaf4 nodesets $corner.spice]
+    if {![file exists $path]} {
+        error "$path is missing; make nodesets writes it"
+    }
+    return $path
+}
+
+# aaf4's logic: trim_ctrl's RTL in d_cosim (Icarus) and the bridges at its pins
+proc bench::logic_models {} {
+    variable root
+    set vvp [file join $root build rtl trim_ctrl.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing; make rtl builds it"
+    }
+    set half [expr {[vdd] / 2.0}]
+    return [join [list \
+        ".model trim_ctrl_in adc_bridge in_low=$half in_high=$half" \
+        ".model trim_ctrl_out dac_bridge out_low=0 out_high=[vdd] out_undef=0" \
+        ".model trim_ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" ""] \n]
+}
+
+# The 16 MHz clock as a digital node d_clk, running from start_us to stop_us. Its edges
+# reach only the logic, so they stay digital: as a voltage, every edge would stop the
+# analog solver (about five times the run time of a search).
+proc bench::clock {start_us stop_us} {
+    variable root
+    set vdd [vdd]
+    return [join [list \
+        ".include [file join $root benches aaf4 clock.spice]" \
+        "vclk_run clk_run 0 pwl(0 0 ${start_us}u 0 [expr {$start_us + 0.001}]u $vdd ${stop_us}u $vdd [expr {$stop_us + 0.001}]u 0)" \
+        "xclock clk_run d_clk bench_clock" ""] \n]
+}
+
+# A missing or misnamed .vvp lets ngspice run on with the logic's outputs held at 0, and
+# leaves only these lines in the log.
+proc bench::check_logic_log {name} {
+    set channel [open [file join [dir] $name.log] r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {"Unable to open" "mismatched"} {
+        if {[string first $pattern $text] >= 0} {
+            error "d_cosim did not load trim_ctrl in $name: the log reports \"$pattern\""
+        }
+    }
+}
+
+# The strobes that trim_ctrl gave the analog part during a search, as its buffers drove
+# them: every tone period 1 us, az falling one clk after a tone fall, latch one clk wide
+# and rising one clk after a tone rise, and five or six windows in all.
+proc bench::check_strobes {path busy_rise busy_fall} {
+    set table [measure::read_table $path]
+    set times [dict get $table time]
+    set half [expr {[vdd] / 2.0}]
+    set inside [list]
+    foreach name {tone az latch} {
+        foreach direction {rise fall} {
+            set edges {}
+            foreach t [measure::crossings $times [dict get $table v(xanalog.$name)] $half $direction] {
+                if {$t > $busy_rise && $t < $busy_fall} {
+                    lappend edges $t
+                }
+            }
+            dict set inside $name $direction $edges
+        }
+    }
+    set tolerance 3e-9
+    set rises [dict get $inside tone rise]
+    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
+        if {abs($later - $earlier - 1e-6) > $tolerance} {
+            error "a tone period of [expr {($later - $earlier) * 1e9}] ns at [expr {$earlier * 1e6}] us"
+        }
+    }
+    set windows [llength [dict get $inside latch rise]]
+    if {$windows < 5 || $windows > 6} {
+        error "$windows decision windows in the search, not 5 or 6"
+    }
+    foreach {strobe direction tone_direction} {az fall fall latch rise rise} {
+        foreach t [dict get $inside $strobe $direction] {
+            set nearest {}
+            foreach edge [dict get $inside tone $tone_direction] {
+                if {$edge < $t && ($nearest eq {} || $edge > $nearest)} {
+                    set nearest $edge
+                }
+            }
+            if {$nearest eq {} || abs($t - $nearest - 62.5e-9) > $tolerance} {
+                error "$strobe $direction at [expr {$t * 1e6}] us is not one clk after a tone edge"
+            }
+        }
+    }
+    foreach up [dict get $inside latch rise] down [dict get $inside latch fall] {
+        if {$down eq {} || abs($down - $up - 62.5e-9) > $tolerance} {
+            error "latch at [expr {$up * 1e6}] us is not one clk wide"
+        }
+    }
 }
 
 # level of one code pin, and the alter lines that set a code on the vcode sources
@@ -97,7 +280,9 @@ proc bench::adc_load {} {
 }
 
 # Run one deck in the run folder; the log must be clean and hold every result asked for.
-proc bench::run {name deck {needed {}}} {
+# Error lines that match a pattern of tolerated are let through; the caller must then check
+# for itself what they could have spoiled.
+proc bench::run {name deck {needed {}} {tolerated {}}} {
     set dir [dir]
     set path [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -119,7 +304,15 @@ proc bench::run {name deck {needed {}}} {
     close $handle
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
-            error "ngspice reports a failure in $name: [string trim $line]"
+            set excused 0
+            foreach pattern $tolerated {
+                if {[regexp -- $pattern $line]} {
+                    set excused 1
+                }
+            }
+            if {!$excused} {
+                error "ngspice reports a failure in $name: [string trim $line]"
+            }
         }
     }
     set values [results $text]
@@ -161,7 +354,15 @@ proc bench::control {body {solver klu}} {
         sparse {set option ""}
         default {error "unknown solver '$solver'"}
     }
-    return ".control\nset num_threads=1\n$option$body\n.endc\n.end\n"
+    return ".control\nset num_threads=1\n[logic_tolerance]$option$body\n.endc\n.end\n"
+}
+
+# With XSPICE devices ngspice cuts the truncation tolerance to 1, which makes aaf4's search
+# reject several times more time points, and each rejected point after trim_ctrl has stepped
+# is a time reversal in d_cosim's shim. aaf4's decks keep the usual value of 7.
+proc bench::logic_tolerance {} {
+    variable product
+    return [expr {$product eq "aaf4" ? "set xtrtol=7\n" : ""}]
 }
 
 # Small-signal gain in dB at 10 kHz and at 1 MHz, at one code
@@ -193,13 +394,92 @@ proc bench::gain_1m_db {code} {
     return [expr {$high - $low}]
 }
 
-# The trim procedure, once per run folder
+# The trim procedure, once per run folder. One ngspice session steps the code pins through
+# the codes that the search asks for, because a fresh session spends about 8 s on set-up and
+# its first operating point, and each further code only about 0.5 s. The session runs the
+# same successive approximation as measure::trim_search and prints each gain it takes; the
+# search is then run again in Tcl on those gains, and fails if it asks for a code that the
+# session did not measure.
 proc bench::trim {} {
     variable trim_cache
     if {![dict exists $trim_cache result]} {
-        dict set trim_cache result [measure::trim_search bench::gain_1m_db]
+        set gains [trim_gains]
+        dict set trim_cache result [measure::trim_search [list bench::measured_gain $gains]]
     }
     return [dict get $trim_cache result]
+}
+
+proc bench::measured_gain {gains code} {
+    if {![dict exists $gains $code]} {
+        error "the trim session did not measure code $code"
+    }
+    return [dict get $gains $code]
+}
+
+# nutmeg lines that set the code pins from the shell variable named
+proc bench::alter_code_from {variable} {
+    set lines {}
+    set vdd [vdd]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set weight [expr {1 << $bit}]
+        lappend lines "let level = $vdd * (floor(\$$variable / $weight) - 2 * floor(\$$variable / [expr {2 * $weight}]))" \
+            "alter vcode$bit dc = \$&level"
+    }
+    return $lines
+}
+
+# gain at 1 MHz against 10 kHz at the code in the shell variable named, as RESULT gainCODE
+proc bench::gain_step_lines {variable} {
+    return [list {*}[alter_code_from $variable] \
+        "ac dec 2 10k 1meg" \
+        "let gdb = db(v(vout))" \
+        "let last = length(gdb) - 1" \
+        "let first = real(frequency\[0\])" \
+        "let final = real(frequency\[last\])" \
+        "let gain = gdb\[last\] - gdb\[0\]" \
+        "echo RESULT first\$$variable \$&first" \
+        "echo RESULT final\$$variable \$&final" \
+        "echo RESULT gain\$$variable \$&gain"]
+}
+
+proc bench::trim_gains {} {
+    set body [list "set code = 0"]
+    lappend body "foreach bit 16 8 4 2 1" \
+        "let trial = \$code + \$bit" \
+        "set trial = \"\$&trial\"" \
+        {*}[gain_step_lines trial] \
+        "if gain le -3.0103" \
+        "set code = \"\$trial\"" \
+        "end" \
+        "destroy all" \
+        "end"
+    lappend body "foreach delta -1 0 1" \
+        "let neighbour = \$code + \$delta" \
+        "set neighbour = \"\$&neighbour\"" \
+        "if neighbour ge 0 and neighbour le 31" \
+        {*}[gain_step_lines neighbour] \
+        "destroy all" \
+        "end" \
+        "end" \
+        "echo RESULT done 1"
+    set deck [preamble "* trim procedure"]
+    append deck [fixture 0 "dc 0.9 ac 1"]
+    append deck [control [join $body \n]]
+    set values [run trim $deck done]
+
+    set gains [dict create]
+    dict for {key value} $values {
+        if {[regexp {^gain(\d+)$} $key -> code]} {
+            if {abs([dict get $values first$code] - 1e4) > 1 || abs([dict get $values final$code] - 1e6) > 1} {
+                error "the trim step at code $code did not run at 10 kHz and 1 MHz"
+            }
+            dict set gains $code $value
+        }
+    }
+    if {[dict size $gains] == 0} {
+        error "the trim session measured no code"
+    }
+    return $gains
 }
 
 # Transient from a supply ramp; returns the table of the saved nodes
@@ -217,14 +497,26 @@ proc bench::transient {name code input tstop tstart tmax nodes {tone2 {}}} {
     return [measure::read_table [file join [dir] $name.txt]]
 }
 
-# Small-signal response of the filter in dB from 10 kHz to 10 MHz at each of a list of
-# codes, one AC run a code in one deck, after the setup lines (another temperature or
-# reference). Returns a dict of code -> table with the columns frequency and gdb.
-proc bench::response_sweep {name title codes points_per_decade {setup {}}} {
+# Small-signal response of the filter in dB at each of a list of codes, one AC run a code in
+# one deck, after the setup lines (another temperature or reference). By default the sweep
+# runs from 10 kHz to 10 MHz. With a band {low high}, each code gets the 10 kHz point alone
+# and then the band, which saves the AC points below and above the cutoffs; the 10 kHz
+# point stays first, as the passband reference. Returns a dict of code -> table with the
+# columns frequency and gdb.
+proc bench::response_sweep {name title codes points_per_decade {setup {}} {band {}}} {
     set body [list "set wr_singlescale" "set wr_vecnames" "save v(vout)" {*}$setup]
     foreach code $codes {
-        lappend body {*}[alter_code $code] "ac dec $points_per_decade 10k 10meg" \
-            "let gdb = db(v(vout))" "wrdata $name$code.txt gdb" "destroy all"
+        lappend body {*}[alter_code $code]
+        if {$band eq {}} {
+            lappend body "ac dec $points_per_decade 10k 10meg" \
+                "let gdb = db(v(vout))" "wrdata $name$code.txt gdb" "destroy all"
+        } else {
+            lassign $band low high
+            lappend body "ac dec 1 10k 10k" "let gdb = db(v(vout))" "wrdata ${name}${code}_ref.txt gdb" \
+                "destroy all" \
+                "ac dec $points_per_decade $low $high" "let gdb = db(v(vout))" "wrdata $name$code.txt gdb" \
+                "destroy all"
+        }
     }
     lappend body "echo RESULT done 1"
     set deck [preamble "* $title"]
@@ -234,10 +526,14 @@ proc bench::response_sweep {name title codes points_per_decade {setup {}}} {
 
     set tables [dict create]
     foreach code $codes {
-        set table [measure::read_table [file join [dir] $name$code.txt]]
-        foreach column {frequency gdb} {
-            if {![dict exists $table $column]} {
-                error "$name$code.txt holds no $column column"
+        set table [read_response [file join [dir] $name$code.txt]]
+        if {$band ne {}} {
+            set reference [read_response [file join [dir] ${name}${code}_ref.txt]]
+            if {[llength [dict get $reference frequency]] != 1} {
+                error "$title at code $code has more than one reference point"
+            }
+            foreach column {frequency gdb} {
+                dict set table $column [concat [dict get $reference $column] [dict get $table $column]]
             }
         }
         if {abs([lindex [dict get $table frequency] 0] - 1e4) > 1} {
@@ -246,6 +542,16 @@ proc bench::response_sweep {name title codes points_per_decade {setup {}}} {
         dict set tables $code $table
     }
     return $tables
+}
+
+proc bench::read_response {path} {
+    set table [measure::read_table $path]
+    foreach column {frequency gdb} {
+        if {![dict exists $table $column]} {
+            error "[file tail $path] holds no $column column"
+        }
+    }
+    return $table
 }
 
 # Phase margin from the table of a Tian probe run (columns vv, vi, ii, iv)

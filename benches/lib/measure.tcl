@@ -201,6 +201,26 @@ proc measure::cutoff {freqs gains_db {ref_db {}}} {
     error "no -3 dB crossing: the gain never falls below $level dB"
 }
 
+# Index of the point at frequency f, within a part in a million
+proc measure::point_index {freqs f} {
+    check_frequencies $freqs
+    check_number frequency $f
+    set best {}
+    set index 0
+    foreach point $freqs {
+        set distance [expr {abs($point / double($f) - 1)}]
+        if {$best eq {} || $distance < $best} {
+            set best $distance
+            set found $index
+        }
+        incr index
+    }
+    if {$best > 1e-6} {
+        error "no point at $f Hz"
+    }
+    return $found
+}
+
 proc measure::gain_at {freqs values f} {
     check_frequencies $freqs
     check_numbers values $values
@@ -221,6 +241,36 @@ proc measure::gain_at {freqs values f} {
         }
     }
     return [lindex $values $last]
+}
+
+# The sampled difference of aaf4's search, per unit of tone step: a square tone of
+# frequency f_tone through the response H (freqs, re, im), sampled start_delay after a
+# falling edge and end_delay after the next rising edge, the later sample minus the earlier.
+# The odd harmonics up to nharm are summed, with H interpolated in log frequency on
+# magnitude and unwrapped phase.
+proc measure::square_difference {freqs re im f_tone start_delay end_delay {nharm 9}} {
+    variable pi
+    check_frequencies $freqs
+    check_numbers "real parts" $re
+    check_numbers "imaginary parts" $im
+    check_lengths frequencies $freqs "real parts" $re "imaginary parts" $im
+    check_number "tone frequency" $f_tone
+    check_number "start delay" $start_delay
+    check_number "end delay" $end_delay
+    if {![string is integer -strict $nharm] || $nharm < 1} {
+        error "number of harmonics must be a positive integer, got \"$nharm\""
+    }
+    set magnitudes [magnitudes $re $im]
+    set phases [unwrapped_phases $re $im]
+    set sum 0.0
+    for {set n 1} {$n <= $nharm} {incr n 2} {
+        set f [expr {$n * $f_tone}]
+        set magnitude [gain_at $freqs $magnitudes $f]
+        set phase [expr {[gain_at $freqs $phases $f] * $pi / 180.0}]
+        set sum [expr {$sum + 2.0 / ($n * $pi) * $magnitude
+            * (sin(2 * $pi * $f * $end_delay + $phase) + sin(2 * $pi * $f * $start_delay + $phase))}]
+    }
+    return $sum
 }
 
 proc measure::pole_q {freqs re im} {
@@ -552,6 +602,70 @@ proc measure::overshoot {times values t_step} {
     }
     set result [expr {100.0 * ($peak - $final) / $size}]
     return [expr {$result > 0 ? $result : 0.0}]
+}
+
+# Times at which the record crosses a level in one direction (rise or fall), interpolated
+proc measure::crossings {times values level direction} {
+    check_record $times $values
+    check_number level $level
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, got \"$direction\""
+    }
+    set result {}
+    set previous_t {}
+    foreach t $times value $values {
+        if {$previous_t ne {}} {
+            set below_before [expr {$previous_v < $level}]
+            set below_now [expr {$value < $level}]
+            if {($direction eq "rise" && $below_before && !$below_now)
+                    || ($direction eq "fall" && !$below_before && $below_now)} {
+                set fraction [expr {($level - $previous_v) / double($value - $previous_v)}]
+                lappend result [expr {$previous_t + $fraction * ($t - $previous_t)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $value
+    }
+    return $result
+}
+
+# Time after t_edge until the record stays within a fraction of its final value, the final
+# value being the mean over the last `window` seconds before t_end.
+proc measure::settling_time {times values t_edge t_end fraction window} {
+    check_record $times $values
+    foreach {what value} [list "edge time" $t_edge "end time" $t_end fraction $fraction window $window] {
+        check_number $what $value
+    }
+    if {$t_end <= $t_edge || $window <= 0 || $window > $t_end - $t_edge || $fraction <= 0} {
+        error "settling needs t_edge < t_end - window, a positive window and a positive fraction"
+    }
+    if {[lindex $times 0] > $t_edge || [lindex $times end] < $t_end} {
+        error "the record does not span $t_edge to $t_end s"
+    }
+
+    set sum 0.0
+    set count 0
+    foreach t $times value $values {
+        if {$t >= $t_end - $window && $t <= $t_end} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count < 2} {
+        error "fewer than two points in the final window"
+    }
+    set final [expr {$sum / $count}]
+    if {$final == 0} {
+        error "the final value is zero"
+    }
+
+    set last $t_edge
+    foreach t $times value $values {
+        if {$t > $t_edge && $t < $t_end && abs($value - $final) > $fraction * abs($final)} {
+            set last $t
+        }
+    }
+    return [expr {$last - $t_edge}]
 }
 
 # trim
