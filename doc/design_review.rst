@@ -202,7 +202,7 @@ The drawn core and the model were read as layout, netlists, benches and logs, CI
      - medium
      - Start-up. pbias drives about 20 pF of DAC gates from the 1 uA of bias_gen, so vout settles 9 to 12 us after the supply ramp and slowly after every code change, which a search that changes the code every few microseconds cannot afford.
      - bias_gen mirrors the full 10 uA into a PMOS diode of 130 DAC units, so each unit still carries 77 nA and pbias settles ten times faster. vout is within 1 mV 3.4 us after the start of the ramp at tt and 3.8 us at ss_cold (doc/notes/startup-pbias.md). The supply current at code 16 rises by 9 uA to 178 uA.
-     - step bench of aaf (startup_us at every corner), autotrim bench of aaf4 (startup_us at every corner), supply row idd_code16 at tt
+     - step bench of aaf (startup_us at every corner), autotrim bench of aaf4 (pbias_settle_us at every corner), aaf4's supply bench (startup_us at tt), supply rows idd_code16 at tt
    * - 22
      - medium
      - Drift after one trim. The cutoff holds 5% only over about 50 °C after one trim at 27 °C, so the MCU must trim again after about 20 °C of change, and with aaf that means running the trim procedure itself.

@@ -2,7 +2,7 @@
 
 ardgmc is a second-order Butterworth gm-C low-pass filter with a 1 MHz cutoff for SKY130 (sky130A). It sits in front of the SAR ADC of a microcontroller as its anti-alias filter, drives the ADC's 1 pF sampling capacitor directly, and runs from one supply of 1.62 to 1.98 V over -40 to 85 °C. Both integrators use Krummenacher's linearized transconductor with a symmetric output, and a 5-bit code on pins sets the tail current, and so the transconductance, of every OTA. The MCU finds the code once with the trim procedure below, and the cutoff is then within 5% of 1 MHz at every process and supply corner.
 
-Unless another run is named beside a figure, every figure in this datasheet comes from the extracted core and was printed by `make check` (the signoff run of both configurations) in the run of `.ci/run` on a clean clone on 2026-12-25. The extracted core is ota_trim as laid out by layout/ota_trim.tcl and extracted with capacitance by Magic, in all 13 OTA places. bias_gen, the MIM arrays and the 1 kOhm source stay schematic.
+Unless another run is named beside a figure, every figure in this datasheet comes from the extracted core and was printed by `make check` (the sign-off runs of ota_trim and aaf) in the run of `.ci/run` on a clean clone on 2026-12-26. The runs outside CI named in the sections below (block, plots, model table, drift, offset, crossings, schematic) were made on 2026-12-25, before bias_gen's output diode was enlarged; that change moved the supply current and the start-up, not the unit current of 77 nA, and those runs were not made again. The extracted core is ota_trim as laid out by layout/ota_trim.tcl and extracted with capacitance by Magic, in all 13 OTA places. bias_gen, the MIM arrays and the 1 kOhm source stay schematic.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ OTA A integrates vin minus vout onto C1 at n1, and OTA B integrates n1 minus vou
 
 OTA A is one ota_trim. OTA B is a bank of 12 ota_trim in parallel, so G_B = 12 G_A. C1 is 19 and C2 is 96 equal cap_mim_m3_1 units of 15.65 um by 15.65 um (about 0.5 pF each), top plate on the signal, and C2 is built as 12 slices of 8 units, one beside each cell of the bank. The ADC's 1 pF, the OTA terminals and the estimated wiring (100 fF on n1 and 200 fF on vout) add to them, so C1 is about 10.4 pF and C2 about 50 pF in all. Because C2 and G_B both carry the factor 12, w0 and Q are those of a single-cell filter with C2 of 4.2 pF. The capacitive Q0 is near 0.64, and the excess phase of the OTAs brings the pole Q to 0.70 to 0.75 over the corners. The DC gain is one less about 1/A, so the 34 dB OTA gain costs 0.18 dB in the passband.
 
-The bank is there for the ADC. When the ADC's capacitor reconnects holding an old sample, charge sharing kicks vout, and the kick is smaller in proportion to C2. With a single cell and C2 of 4.2 pF the sampled error after 250 ns of acquisition was 9.3 mV. With the bank it is within half an LSB of 10 bits at every corner (see "Driving the ADC"). The cost is supply current (169 uA at code 16 against 35 uA) and area (doc/notes/adc-kick.md).
+The bank is there for the ADC. When the ADC's capacitor reconnects holding an old sample, charge sharing kicks vout, and the kick is smaller in proportion to C2. With a single cell and C2 of 4.2 pF the sampled error after 250 ns of acquisition was 9.3 mV. With the bank it is within half an LSB of 10 bits at every corner (see "Driving the ADC"). The cost is supply current (178 uA at code 16 against 35 uA) and area (doc/notes/adc-kick.md).
 
 ### Transconductor
 
@@ -59,13 +59,13 @@ with a G(I) exponent of 0.92, an output conductance of 0.94 uS and an OTA gain o
 
 ### Trim DAC and bias
 
-bias_gen mirrors the 10 uA reference 10:1 in NMOS and feeds 1 uA into a PMOS diode of 13 units (W = 1 um, L = 4 um), so each DAC unit on pbias carries about 77 nA. Each ota_trim holds its own DAC of the same units: a base of Nb = 14 units and binary legs of 1, 2, 4, 8 and 16 units, every unit its own instance. Each leg is switched by a PMOS switch whose gate is the code bit's complement from an inverter in the cell. The sum feeds an NMOS diode of two units equal to the tails, so each tail carries
+bias_gen mirrors the 10 uA reference 1:1 in NMOS and feeds it into a PMOS diode of 130 units (W = 1 um, L = 4 um), so each DAC unit on pbias carries about 77 nA. Each ota_trim holds its own DAC of the same units: a base of Nb = 14 units and binary legs of 1, 2, 4, 8 and 16 units, every unit its own instance. Each leg is switched by a PMOS switch whose gate is the code bit's complement from an inverter in the cell. The sum feeds an NMOS diode of two units equal to the tails, so each tail carries
 
     I_tail = 77 nA x (14 + code) / 2
 
 from 0.54 uA at code 0 to 1.7 uA at code 31. With the measured exponent of 0.92, Nb = 14 gives a range of (45/14)^0.92 = 2.9, well above the 1.7 x 1.1/0.9 = 2.1 that the corner spread needs. The code range gives fc(31)/fc(0) of 2.8 to 2.9 at each corner, and code 16 sits at 1.12 MHz at tt. The fixed-code cutoff spreads by a factor of 1.7 between ss_hot and ff_cold, so code 31 still reaches 1.26 MHz at ss_hot and code 0 stays at 0.75 MHz at ff_cold.
 
-bias_gen has no self-biased loop, so it needs no start-up circuit and the filter comes up with the reference. Its 1 uA charges the DAC gates of all 13 cells on pbias, about 20 pF, so vout is within 1 mV of its final value 8.7 us after the supply ramp starts at tt and code 16 (supply bench), and after about 12 us at ss_cold and code 0 (a transient run by hand, doc/notes/startup-pbias.md). With a reference that is constant over temperature, the weak-inversion G falls as the temperature rises, and one trim holds only over part of the range (see "Drift after one trim").
+bias_gen has no self-biased loop, so it needs no start-up circuit and the filter comes up with the reference. Its 10 uA charges the DAC gates of all 13 cells on pbias, about 20 pF, so vout is within 1 mV of its final value 3.4 us after the 1 us supply ramp starts at tt, and 3.0 to 3.8 us over the five corners (step bench at the trimmed code, doc/notes/startup-pbias.md). A first bias_gen fed only 1 uA into a diode of 13 units and needed 9 to 12 us. With a reference that is constant over temperature, the weak-inversion G falls as the temperature rises, and one trim holds only over part of the range (see "Drift after one trim").
 
 ## Ports
 
@@ -118,15 +118,15 @@ Corners are those of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, -4
 | input noise, 1 kHz to 1 MHz, .noise estimate (uVrms) | extracted | 118 | 95 | 119 | 116 | 140 | 200 or less |
 | step overshoot, trimmed (%) | extracted | 3.21 | 2.89 | 3.04 | 3.39 | 3.47 | below 6 (stretch) |
 | 100 kHz tone gain, trimmed (dB) | extracted | -0.175 | -0.188 | -0.175 | -0.184 | -0.173 | -0.5 to 0.5 |
-| 4 MHz rejection against 100 kHz, trimmed (dB) | extracted | 23.6 | 23.3 | 23.3 | 23.7 | 23.2 | 20 or more |
+| 4 MHz rejection against 100 kHz, trimmed (dB) | extracted | 23.6 | 23.4 | 23.3 | 23.7 | 23.3 | 20 or more |
 | follower phase margin in the filter, code 0 (deg) | extracted | 86.2 | 86.9 | 86.9 | 85.7 | 85.5 | 60 or more |
 | follower phase margin in the filter, code 31 (deg) | extracted | 84.6 | 85.6 | 85.4 | 83.8 | 83.6 | 60 or more |
 | pole Q, code 0 | extracted | 0.713 | 0.704 | 0.704 | 0.722 | 0.724 | 0.81 or less |
 | pole Q, code 31 | extracted | 0.739 | 0.724 | 0.726 | 0.751 | 0.754 | 0.81 or less |
 | ota_trim alone, worst follower phase margin over codes 0 and 31 (deg) | extracted | 84.4 | 85.4 | 85.3 | 83.7 | 83.4 | 60 or more |
-| 20 mVpp trim tone, gain against small signal (dB) | extracted | 0.022 | 0.016 | 0.016 | 0.030 | 0.018 | within 0.1 (own row) |
+| 20 mVpp trim tone, gain against small signal (dB) | extracted | 0.020 | 0.014 | 0.014 | 0.028 | 0.016 | within 0.1 (own row) |
 | sampled error after 250 ns, ADC kick (mV) | extracted | 0.64 | 0.58 | 0.58 | 0.72 | 0.75 | 0.88 or less (own row) |
-| sampled error after 1 us, ADC kick (mV) | extracted | 0.021 | 0.017 | 0.019 | 0.025 | 0.027 | 0.88 or less (own row) |
+| sampled error after 1 us, ADC kick (mV) | extracted | 0.022 | 0.019 | 0.019 | 0.025 | 0.028 | 0.88 or less (own row) |
 | cutoff, code 0 (MHz) | model | 0.556 | 0.527 | 0.429 | 0.737 | 0.598 | 0.9 or less (own row) |
 | cutoff, code 16 (MHz) | model | 1.108 | 1.053 | 0.861 | 1.459 | 1.186 | reported |
 | cutoff, code 31 (MHz) | model | 1.602 | 1.525 | 1.246 | 2.096 | 1.713 | 1.1 or more (own row) |
@@ -134,7 +134,7 @@ Corners are those of the specification: tt (1.80 V, 27 °C), ss_cold (1.62 V, -4
 | model cutoff against the transistors, code 16 (%) | model | 1.00 | 0.50 | 0.96 | 0.47 | 0.75 | 3 or less |
 | model cutoff against the transistors, code 31 (%) | model | 0.79 | 0.39 | 0.77 | 0.64 | 0.55 | 3 or less |
 
-At tt alone, code 16 without trim gives a 100 kHz tone gain of -0.169 dB and a 4 MHz rejection of 21.3 dB (extracted), and the supply current at code 16, reference included, is 168.9 uA (limit 200 uA). Ten fixed-seed mismatch samples at tt give a trimmed cutoff from 0.983 to 1.013 MHz and a THD from -59.8 to -53.7 dBc. The ota_trim row comes from its own sign-off, `signoff run signoff/ota_trim.toml`, in the same run, which also found zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match. Both configurations end with SIGNOFF PASS, and signoff/pending is empty.
+At tt alone, code 16 without trim gives a 100 kHz tone gain of -0.169 dB and a 4 MHz rejection of 21.4 dB (extracted), and the supply current at code 16, reference included, is 178.0 uA (limit 200 uA). Ten fixed-seed mismatch samples at tt give a trimmed cutoff from 0.990 to 1.017 MHz and a THD from -60.3 to -53.1 dBc. The ota_trim row comes from its own sign-off, `signoff run signoff/ota_trim.toml`, in the same run, which also found zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match. Both configurations end with SIGNOFF PASS, and signoff/pending holds none of their rows.
 
 ### Curves
 
@@ -293,7 +293,7 @@ The model's error against the transistors is a magnitude, so a model that reads 
 | thd | trim, then 200 mVpp at 100 kHz from a supply ramp | THD |
 | noise | trim, then .noise referred to the input, with its contributors | input noise |
 | supply | code 16 from a supply ramp, reference included | supply current |
-| step | trim, then a 100 mV input step | overshoot |
+| step | trim, then a 100 mV input step at 6 us, recorded from the supply ramp | overshoot, start-up time |
 | tone | 100 kHz and 4 MHz tones of 100 mVpp each, at code 16 (tt) and trimmed; trim tone levels at 1 MHz | pass gain, rejection, level shift |
 | stability | AC at codes 0 and 31: OTA B's bank as a follower on its filter load with a Tian probe, and the filter's response | phase margin, pole Q |
 | kick | trim, then the ADC's capacitor switched onto vout | sampled error |

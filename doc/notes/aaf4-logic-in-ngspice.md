@@ -10,4 +10,4 @@ A search transient of 12 us at tt (the analog part of aaf4, a stand-in phase det
 
 ## Rejected time points
 
-When ngspice rejects a time point after trim_ctrl has stepped, d_cosim's Icarus shim prints "Error: time reversal ... in Icarus Shim VPI!" and applies its inputs at its own, later time. A first trial with a 31 ns maximum step printed it once, and the search benches took any error line as a failure, so they kept 10 ns. At 10 ns the autotrim bench took about 5 minutes a corner, too much for the budget. It now runs at a 20 ns maximum step, the 1 MHz tone still at 50 points a period, and lets exactly that line through (bench::run's tolerated patterns). What a time reversal could break, a clock edge taken twice or a strobe out of order, is checked instead: bench::check_strobes reads tone, az and latch over the whole search and fails unless the tone's rising edges come 1 us apart, there are 5 or 6 decision windows, every az fall and latch rise comes one clk period after a tone edge, and every latch pulse is one clk period wide. The autotrim runs of the sign-off of 2026-12-26 printed a few such lines a search, and every strobe check passed. set xtrtol=7 keeps the count low (with XSPICE devices ngspice would otherwise cut the truncation tolerance to 1).
+When ngspice rejects a time point after trim_ctrl has stepped, d_cosim's Icarus shim prints "Error: time reversal ... in Icarus Shim VPI!" and applies its inputs at its own, later time. A first trial with a 31 ns maximum step printed it once, and the search benches took any error line as a failure, so they kept 10 ns. At 10 ns the autotrim bench took about 5 minutes a corner, too much for the budget. It now runs at a 20 ns maximum step, the 1 MHz tone still at 50 points a period, and lets exactly that line through (bench::run's tolerated patterns). What a time reversal could break, a clock edge taken twice or a strobe out of order, is checked instead: bench::check_strobes reads tone, az and latch over the whole search and fails unless the tone's rising edges come 1 us apart, there are 5 or 6 decision windows, every az fall and latch rise comes one clk period after a tone edge, and every latch pulse is one clk period wide. The autotrim runs of the CI sign-off of 2026-12-26 printed 3 to 11 such lines a search, and every strobe check passed. set xtrtol=7 keeps the count low (with XSPICE devices ngspice would otherwise cut the truncation tolerance to 1).
