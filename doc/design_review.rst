@@ -107,7 +107,7 @@ The landed filter was read as netlists, benches and waveforms and rerun at cross
    * - 11
      - medium
      - The leaf schematics were label grids from a writer script, with no wires, so the Krummenacher core could not be read at a review.
-     - ota_trim and bias_gen are drawn by hand with wires, each device group with the reason for its size, and each DAC leg and set of mirror units as one vector instance. The writer is removed. netgen found the old and new netlists equal ("Circuits match uniquely").
+     - ota_trim and bias_gen are drawn by hand with wires, each device group with the reason for its size, and each DAC leg and set of mirror units as one vector instance. The writer is removed. netgen found the old and new netlists equal ("Circuits match uniquely"). aaf4's leaves trim_tone and phase_det, first typed out during their design with their devices in rows and most nets joined by labels, were redrawn with wires the same way, and their xschem netlists equal the earlier ones line for line.
      - make netlist; LVS of the drawn ota_trim against this schematic in signoff/ota_trim.toml
 
 Findings of the review of the plan for the drawn core and the model
