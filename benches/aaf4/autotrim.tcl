@@ -7,13 +7,6 @@ bench::use aaf4
 # supply apart that centre it on that voltage; without one, from vdd and vss as in aaf4.
 set centre [expr {$argc > 0 ? [lindex $argv 0] : {}}]
 
-proc tone_gain_db {table frequency} {
-    set time [dict get $table time]
-    set out [measure::dft_amplitude $time [dict get $table v(vout)] $frequency]
-    set in [measure::dft_amplitude $time [dict get $table v(vin)] $frequency]
-    return [expr {20 * log10($out / $in)}]
-}
-
 # Timing: supply and reference ramp over 1 us, rst_n is pulsed low from 0.5 to 1 us (d_cosim's
 # flops see a reset only on its falling edge, so rst_n first rises), clk runs from
 # 4.5 us, start is pulsed at 5 us once the filter has started, the search ends by 29.4 us
@@ -114,8 +107,8 @@ foreach t [dict get $table time] out [dict get $table v(vout)] in [dict get $tab
         dict lappend window v(vin) $in
     }
 }
-set pass [tone_gain_db $window 1e5]
-set reject [expr {$pass - [tone_gain_db $window 4e6]}]
+set pass [bench::tone_gain_db $window 1e5]
+set reject [expr {$pass - [bench::tone_gain_db $window 4e6]}]
 
 # the cutoff at the searched code, from an AC run of the filter
 set sweep [bench::response_sweep autotrim_ac "response at the searched code" [list $code] 40]

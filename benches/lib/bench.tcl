@@ -388,10 +388,12 @@ proc bench::gains_10k_1m {name title code expression} {
     return [list [dict get $values low] [dict get $values high]]
 }
 
-# Trim step: gain at 1 MHz against 10 kHz
-proc bench::gain_1m_db {code} {
-    lassign [gains_10k_1m trim_code$code "trim step" $code "db(v(vout))"] low high
-    return [expr {$high - $low}]
+# Gain in dB from vin to vout at one frequency of a transient record
+proc bench::tone_gain_db {table frequency} {
+    set time [dict get $table time]
+    set out [measure::dft_amplitude $time [dict get $table v(vout)] $frequency]
+    set in [measure::dft_amplitude $time [dict get $table v(vin)] $frequency]
+    return [expr {20 * log10($out / $in)}]
 }
 
 # The trim procedure, once per run folder. One ngspice session steps the code pins through
