@@ -54,7 +54,7 @@ ota_trim is the one drawn cell. All 13 OTA places of each filter simulate its la
 
 ## Results
 
-Every figure below was printed by the sign-off runs of `make check` in the run of `.ci/run` on a clean clone on 2026-12-26, with the extracted ota_trim in all 13 OTA places of each filter, except the schematic columns of aaf. "Worst" is over the five corners of the specification, with the corner named, and mismatch rows are fixed-seed samples at tt (ten for aaf, five for aaf4's transient rows). signoff's tables call these rows "on the schematic" because the other leaves run from their schematics in the same decks; the cells file of each run shows ota_trim "extracted by Magic".
+Every figure below was printed by the sign-off runs of `make check` in the last run of `.ci/run` on a clean clone on 2026-12-26 (the one in doc/notes/cpu-budget.md; an earlier CI run of the same day printed the same figures), with the extracted ota_trim in all 13 OTA places of each filter, except the schematic columns of aaf. "Worst" is over the five corners of the specification, with the corner named, and mismatch rows are fixed-seed samples at tt (ten for aaf, five for aaf4's transient rows). signoff's tables call these rows "on the schematic" because the other leaves run from their schematics in the same decks; the cells file of each run shows ota_trim "extracted by Magic".
 
 ### aaf
 
@@ -130,7 +130,7 @@ make demo     # trims aaf at tt and prints its cutoff, passband gain and 4 MHz r
 make check    # netlists, layout, logic, lint and tests, then the whole sign-off of all three configurations
 ```
 
-`make check` builds the netlists, the layout and trim_ctrl's compiled RTL (build/rtl/trim_ctrl.vvp), lints the model and the logic with Icarus and Verilator, runs trim_ctrl's testbench and the tests of the measurements and the model, then `signoff run signoff/ota_trim.toml`, `signoff run signoff/aaf.toml` and `signoff run signoff/aaf4.toml`. CI runs `.ci/run`, which installs what it needs from Debian (Tcl, make), checks the tools below, runs `make check`, prints signoff/pending, and fails unless it sees three verdicts, none of them SIGNOFF FAIL, ERROR or PARTIAL. Its run of 2026-12-26 on a clean clone with an empty HOME took 27 min 19 s on 8 cores, passed lint, trim_ctrl's testbench (225 checks), its cosimulation case and the 85 tests, and ended ota_trim and aaf with SIGNOFF PASS and aaf4 with SIGNOFF OPEN, its open rows all on signoff/pending. The sign-offs of the two filters took 81.6 and 92.9 core-minutes, within the budget of 100 each (doc/notes/cpu-budget.md, bench by bench); on 2 cores the run would take about 90 minutes by that table, an estimate rather than a run.
+`make check` builds the netlists, the layout and trim_ctrl's compiled RTL (build/rtl/trim_ctrl.vvp), lints the model and the logic with Icarus and Verilator, runs trim_ctrl's testbench and the tests of the measurements and the model, then `signoff run signoff/ota_trim.toml`, `signoff run signoff/aaf.toml` and `signoff run signoff/aaf4.toml`. CI runs `.ci/run`, which installs what it needs from Debian (Tcl, make), checks the tools below, runs `make check`, prints signoff/pending, and fails unless it sees three verdicts, none of them SIGNOFF FAIL, ERROR or PARTIAL. Its last run, on 2026-12-26 on a clean clone with an empty HOME, took 19 min 1 s on 8 cores, passed lint, trim_ctrl's testbench (225 checks), its cosimulation case and the 85 tests, and ended ota_trim and aaf with SIGNOFF PASS and aaf4 with SIGNOFF OPEN, its open rows all on signoff/pending. The sign-offs of the two filters took 57.1 and 63.0 core-minutes in that run and 81.6 and 92.9 in an earlier CI run of the same day on the same benches, within the budget of 100 each (doc/notes/cpu-budget.md, bench by bench); on 2 cores CI would take about 65 to 90 minutes by those tables, an estimate rather than a run.
 
 Other targets: `make netlist`, `make gds`, `make rtl`, `make lint` and `make logic` (trim_ctrl's testbench and its cosimulation case), all parts of `make check`, and, outside CI, `make sim BENCH=thd CORNER=ss_hot` and `make sim4 BENCH=autotrim CORNER=tt` (one bench of aaf or aaf4 at one corner), `make schematic` (every bench of aaf on the schematic), `make block` (the ota_trim block bench), `make blocks` (the block benches of trim_tone and phase_det at every corner), `make threshold`, `make settle` and `make centre` (the design runs behind aaf4's threshold, settling waits and tone centre), `make nodesets` (the starting guesses of aaf4's operating points), `make cpu-table` (the CPU time of the last sign-offs, bench by bench), `make crossings`, `make model-table`, `make drift`, `make offset` and `make plots` (the datasheet's curves, which need gnuplot, and the layout picture).
 

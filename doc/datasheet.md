@@ -2,7 +2,7 @@
 
 ardgmc is a second-order Butterworth gm-C low-pass filter with a 1 MHz cutoff for SKY130 (sky130A). It sits in front of the SAR ADC of a microcontroller as its anti-alias filter, drives the ADC's 1 pF sampling capacitor directly, and runs from one supply of 1.62 to 1.98 V over -40 to 85 °C. Both integrators use Krummenacher's linearized transconductor with a symmetric output, and a 5-bit code on pins sets the tail current, and so the transconductance, of every OTA. The MCU finds the code once with the trim procedure below, and the cutoff is then within 5% of 1 MHz at every process and supply corner.
 
-Unless another run is named beside a figure, every figure in this datasheet comes from the extracted core and was printed by `make check` (the sign-off runs of ota_trim and aaf) in the run of `.ci/run` on a clean clone on 2026-12-26. The runs outside CI named in the sections below (block, plots, model table, drift, offset, crossings, schematic) were made on 2026-12-25, before bias_gen's output diode was enlarged; that change moved the supply current and the start-up, not the unit current of 77 nA, and those runs were not made again. The extracted core is ota_trim as laid out by layout/ota_trim.tcl and extracted with capacitance by Magic, in all 13 OTA places. bias_gen, the MIM arrays and the 1 kOhm source stay schematic.
+Unless another run is named beside a figure, every figure in this datasheet comes from the extracted core and was printed by `make check` (the sign-off runs of ota_trim and aaf) in the last run of `.ci/run` on a clean clone on 2026-12-26, the one whose CPU time doc/notes/cpu-budget.md gives (an earlier CI run of the same day printed the same figures). The runs outside CI named in the sections below (block, plots, model table, drift, offset, crossings, schematic) were made on 2026-12-25, before bias_gen's output diode was enlarged; that change moved the supply current and the start-up, not the unit current of 77 nA, and those runs were not made again. The extracted core is ota_trim as laid out by layout/ota_trim.tcl and extracted with capacitance by Magic, in all 13 OTA places. bias_gen, the MIM arrays and the 1 kOhm source stay schematic.
 
 ## Block diagram
 

@@ -4,40 +4,40 @@ CI must end within 120 minutes on a machine of 2 cores, so each filter's configu
 
 ## The table
 
-Measured on 2026-12-26 from the sign-off runs of `make check` in the run of `.ci/run` on a clean clone with an empty HOME, on this machine: 8 cores, 23 GB of memory, every configuration run with signoff's default parallelism. The whole CI run took 27 min 19 s of wall time. "runs" counts corners and mismatch samples, and a fault's runs are the benches that its planted copy ran.
+Measured on 2026-12-26 from the sign-off runs of `make check` in the run of `.ci/run` on a clean clone of the commit "Share the tone gain between the tone and autotrim benches", with an empty HOME, on this machine: 8 cores, 23 GB of memory, every configuration run with signoff's default parallelism. The whole CI run took 19 min 1 s of wall time. "runs" counts corners and mismatch samples, and a fault's runs are the benches that its planted copy ran.
 
 **aaf** (`signoff run signoff/aaf.toml`)
 
 | bench | runs | core-minutes |
 |---|---|---|
-| fault fault_circuit | 3 | 0.8 |
-| fault fault_model_circuit | 7 | 8.1 |
-| kick | 5 | 4.9 |
-| model | 5 | 9.8 |
-| noise | 5 | 2.3 |
-| stability | 5 | 6.4 |
-| step | 5 | 4.0 |
-| supply | 1 | 0.8 |
-| thd | 15 | 10.6 |
-| tone | 5 | 14.2 |
-| trim | 15 | 19.8 |
-| all | | 81.6 |
+| fault fault_circuit | 3 | 0.5 |
+| fault fault_model_circuit | 7 | 5.5 |
+| kick | 5 | 3.7 |
+| model | 5 | 7.0 |
+| noise | 5 | 2.0 |
+| stability | 5 | 4.8 |
+| step | 5 | 2.9 |
+| supply | 1 | 0.6 |
+| thd | 15 | 7.8 |
+| tone | 5 | 10.6 |
+| trim | 15 | 11.8 |
+| all | | 57.1 |
 
 **aaf4** (`signoff run signoff/aaf4.toml`)
 
 | bench | runs | core-minutes |
 |---|---|---|
-| autotrim | 10 | 49.0 |
-| noise | 5 | 7.3 |
-| stability | 5 | 10.0 |
-| supply | 1 | 1.3 |
-| thd | 10 | 7.2 |
-| trim | 15 | 18.1 |
-| all | | 92.9 |
+| autotrim | 10 | 33.0 |
+| noise | 5 | 5.0 |
+| stability | 5 | 5.5 |
+| supply | 1 | 0.7 |
+| thd | 10 | 5.9 |
+| trim | 15 | 12.9 |
+| all | | 63.0 |
 
-Both filters together: 174.5 core-minutes.
+Both filters together: 120.1 core-minutes.
 
-Both filters keep within 100 core-minutes: aaf at 81.6 and aaf4 at 92.9, aaf4 with the smaller margin. ota_trim's own sign-off adds its follower runs (0.1 core-minutes) and its DRC, LVS and extraction (6, 2 and 2 s in the same run), which the table does not count. On a machine of 2 cores the two filters' 175 core-minutes, the builds and the tests would take about 90 minutes if each run kept the time it took here; this is an estimate from the table, not a run on 2 cores. The longest single run is aaf4's autotrim bench at ff_cold (590 s here), so the wall time on 2 cores is set by the sum, not by one run. In the CI run signoff printed N/A for its lock check, because a clean clone in /tmp has no ../shared/lock beside it; the sign-off runs in the project's own checkout passed that check.
+Both filters keep within 100 core-minutes: aaf at 57.1 and aaf4 at 63.0. The times vary from run to run on this machine. An earlier CI run of the same day, on the same benches and netlists, took 27 min 19 s and measured 81.6 and 92.9 core-minutes, so the budget is judged on that larger pair: aaf4 has the smaller margin. ota_trim's own sign-off adds its follower runs (0.1 core-minutes) and its DRC, LVS and extraction (4, 2 and 2 s in the same run), which the table does not count. On a machine of 2 cores the two filters' 120 to 175 core-minutes, the builds and the tests would take about 65 to 90 minutes if each run kept the time it took here; this is an estimate from the two tables, not a run on 2 cores. The longest single run is aaf4's autotrim bench at ff_cold, so the wall time on 2 cores is set by the sum, not by one run. In the CI run signoff printed N/A for its lock check, because a clean clone in /tmp has no ../shared/lock beside it; `signoff lock` in the project's own checkout found the three locked files unchanged (LOCK PASS).
 
 ## Where the time went, and what was cut
 
