@@ -11,6 +11,7 @@ CONFIG4 := signoff/aaf4.toml
 BLOCK_CONFIG := signoff/ota_trim.toml
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 comma := ,
+space := $(subst ,, )
 
 CROSSINGS := ff_hot_low_supply ss_cold_low_cap ss_hot_low_cap ff_hot_high_cap ff_cold_high_cap
 
@@ -20,7 +21,7 @@ RTL_TB := rtl/trim_ctrl_tb.sv
 VVP := build/rtl/trim_ctrl.vvp
 
 .PHONY: all netlist gds rtl demo lint logic test check sim sim4 schematic block blocks nodesets crossings model-table offset drift plots \
-	threshold settle centre cpu-table clean
+	threshold settle centre vcm search-table cpu-table clean
 
 all: netlist gds rtl
 
@@ -77,12 +78,14 @@ sim: netlist gds
 sim4: netlist gds rtl
 	signoff sim $(CONFIG4) $(BENCH) --corner $(CORNER)
 
-# Design runs of aaf4's search, outside CI: the filter's phase at its own -3 dB frequency
-# and the threshold ratio at every corner, the settling of G after the top bits' code steps
-# at ss_cold, and the search with the tone centred at 0.81, 0.9 and 0.99 V at tt
+# Design runs of aaf4's search, outside CI: the filter's phase at its own -3 dB frequency and
+# both threshold ratios at every corner and mismatch sample of tt, the settling of G after
+# the top bits' code steps at ss_cold, the search with vin and vcm moved together to 0.85,
+# 0.9 and 0.95 V at tt, and the search with vcm at 0 V and left open at tt
 threshold: netlist gds
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG4) threshold --corner $(CORNERS) --out build/signoff/threshold \
+	set -o pipefail; { signoff sim $(CONFIG4) threshold --corner $(CORNERS) --samples 0 --out build/signoff/threshold \
+	  && signoff sim $(CONFIG4) threshold --corner tt --samples 5 --out build/signoff/threshold_samples; } \
 	  2>&1 | tee build/threshold.log
 
 settle: netlist gds
@@ -91,18 +94,44 @@ settle: netlist gds
 
 centre: netlist gds rtl
 	@mkdir -p build
-	set -o pipefail; signoff sim $(CONFIG4) centre_081 centre_090 centre_099 --corner tt --samples 0 \
+	set -o pipefail; signoff sim $(CONFIG4) centre_085 autotrim centre_095 --corner tt --samples 0 \
 	  --out build/signoff/centre 2>&1 | tee build/centre.log
 
-# starting guesses for aaf4's operating points: its standby state at code 16 at every corner,
-# written into benches/aaf4/nodesets/ (the nodes of trim_tone and phase_det at tt, every node
-# elsewhere)
-nodesets: netlist
-	@mkdir -p build benches/aaf4/nodesets
+vcm: netlist gds rtl
+	@mkdir -p build
+	set -o pipefail; signoff sim $(CONFIG4) vcm_zero vcm_open --corner tt --samples 0 \
+	  --out build/signoff/vcm 2>&1 | tee build/vcm.log
+
+# aaf4's search against the trim bench's best code: the five corners, five mismatch samples
+# each at tt (the sign-off's), ff_cold and ss_cold, and the crossings of the specification's
+# ranges; the table goes into doc/notes/aaf4-search-table.md
+CROSSINGS4 := ff_cold_low_supply ff_hot_low_supply ss_cold_high_supply ss_cold_low_cap ss_hot_low_cap \
+	ff_hot_high_cap ff_cold_high_cap
+search-table: netlist gds rtl
+	@mkdir -p build
+	set -o pipefail; { signoff sim $(CONFIG4) autotrim trim --corner ss_hot,ff_hot --samples 0 --out build/signoff/search_corners \
+	  && signoff sim $(CONFIG4) autotrim trim --corner tt --samples 5 --out build/signoff/search_tt \
+	  && signoff sim $(CONFIG4) autotrim trim --corner ff_cold --samples 5 --out build/signoff/search_ff_cold \
+	  && signoff sim $(CONFIG4) autotrim trim --corner ss_cold --samples 5 --out build/signoff/search_ss_cold \
+	  && signoff sim benches/aaf4/crossings.toml autotrim trim --corner $(subst $(space),$(comma),$(CROSSINGS4)) --samples 0 \
+	    --out build/signoff/search_crossings; } 2>&1 | tee build/search_table.log
+	tclsh doc/tables/search_table.tcl doc/notes/aaf4-search-table.md corners=build/signoff/search_corners \
+	  tt=build/signoff/search_tt ff_cold=build/signoff/search_ff_cold ss_cold=build/signoff/search_ss_cold \
+	  crossings=build/signoff/search_crossings
+
+# starting guesses for the operating points: the standby state at code 16 at every corner,
+# written into benches/nodesets/ for aaf (pbias and n1) and benches/aaf4/nodesets/ for aaf4
+# (pbias, the sections' inner nodes and the nodes of trim_tone and phase_det at tt, every
+# node elsewhere)
+nodesets: netlist gds
+	@mkdir -p build benches/nodesets benches/aaf4/nodesets
+	signoff sim $(CONFIG) standby_op --corner $(CORNERS) --samples 0 --out build/signoff/standby_op_aaf
 	signoff sim $(CONFIG4) standby_op --corner $(CORNERS) --samples 0 --out build/signoff/standby_op
 	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  tclsh benches/nodesets.tcl $$corner bias build/signoff/standby_op_aaf/spec/standby_op/$$corner/standby_op.txt \
+	    > benches/nodesets/$$corner.spice || exit 1; \
 	  scope=all; [ $$corner = tt ] && scope=cells; \
-	  tclsh benches/aaf4/nodesets.tcl $$corner $$scope build/signoff/standby_op/spec/standby_op/$$corner/standby_op.txt \
+	  tclsh benches/nodesets.tcl $$corner $$scope build/signoff/standby_op/spec/standby_op/$$corner/standby_op.txt \
 	    > benches/aaf4/nodesets/$$corner.spice || exit 1; \
 	done
 

@@ -7,26 +7,27 @@ set vdd [bench::vdd]
 # The sampling switch and the precharge switch are kit NMOS devices whose gates swing
 # to vdd above the level that they pass, as a bootstrapped switch in the ADC would.
 # A plain transmission gate barely conducts at 1.0 V on 1.62 V at ss_cold.
-# Edges are 1 ns, 10 ns apart, and the switch closes at 6 us, once the filter has started.
-# The error is read after 250 ns of acquisition, half a period at 2 MS/s, and at longer
-# windows for the datasheet. A 5 ns step reads the 250 ns error within 2 uV of a 1 ns step.
+# The run starts from the operating point, with the capacitor precharged; edges are 1 ns,
+# 10 ns apart, and the switch closes at 1 us. The error is read after 250 ns of
+# acquisition, half a period at 2 MS/s, and at longer windows for the datasheet. A 5 ns
+# step reads the 250 ns error within 2 uV of a 1 ns step.
 set deck [bench::preamble "* kick, code $code"]
-append deck [bench::fixture $code "1.0" 1 {} 0]
+append deck [bench::fixture $code "1.0" 0 {} 0]
 append deck [string map [list HIGH_P [expr {$vdd + 0.8}] HIGH_S [expr {$vdd + 1.0}]] {
 vprecharge pre 0 0.8
-vphi_p phi_p 0 pwl(0 0 1u HIGH_P 5.99u HIGH_P 5.991u 0)
-vphi_s phi_s 0 pwl(0 0 6u 0 6.001u HIGH_S)
+vphi_p phi_p 0 pwl(0 HIGH_P 0.99u HIGH_P 0.991u 0)
+vphi_s phi_s 0 pwl(0 0 1u 0 1.001u HIGH_S)
 xsample vout phi_s hold 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprecharge pre phi_p hold 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 csample hold 0 1p
 }]
-# acquisition windows after the switch closes at 6 us
-set windows {250n 6.25u 500n 6.5u 1u 7u 2u 8u}
+# acquisition windows after the switch closes at 1 us
+set windows {250n 1.25u 500n 1.5u 1u 2u 2u 3u}
 set lines {
     "save v(vout) v(hold)"
-    "tran 5n 8.01u 5u 5n"
-    "meas tran settled find v(vout) at=5.98u"
-    "meas tran precharged find v(hold) at=5.98u"
+    "tran 5n 3.01u 0 5n"
+    "meas tran settled find v(vout) at=0.98u"
+    "meas tran precharged find v(hold) at=0.98u"
     "echo RESULT settled $&settled"
     "echo RESULT precharged $&precharged"
 }

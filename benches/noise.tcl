@@ -21,6 +21,7 @@ namespace eval noise {
         buffers {\.xbuf_}
         reference {^rref$}
         source {^rsource$}
+        vcm_source {^rvcm$}
     }
 }
 

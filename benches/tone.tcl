@@ -1,10 +1,11 @@
 # tone: 100 kHz and 4 MHz tones of 100 mVpp each, at code 16 and after trim
 source [file join [file dirname [info script]] lib bench.tcl]
 
-# Two tones from 2 us, then one period of 100 kHz from 6 us, once the filter has started
-# (pbias settles by about 3 us at ss_cold). The 10 ns step puts 25 points in each 4 MHz cycle.
+# Two tones from the operating point, then one period of 100 kHz from 2 us, once the
+# filter's response to their start has decayed (its envelope's time constant is 0.25 us or
+# less). The 10 ns step puts 25 points in each 4 MHz cycle.
 proc tones {name code} {
-    set table [bench::transient $name $code "sin(0.9 0.05 100k 2u)" 16u 5.9u 10n {vout vin} "sin(0 0.05 4meg 2u)"]
+    set table [bench::transient $name $code "sin(0.9 0.05 100k)" 12u 1.9u 10n {vout vin} "sin(0 0.05 4meg)" 0]
     set pass [bench::tone_gain_db $table 1e5]
     set stop [bench::tone_gain_db $table 4e6]
     return [list $pass [expr {$pass - $stop}]]
@@ -28,6 +29,6 @@ bench::emit code_trimmed $code
 # step moves the 1 MHz gain by about 0.23 dB. The 200 mVpp figure is printed for the datasheet.
 set small [lindex [bench::gains_10k_1m level_ac "small-signal gain" $code "db(v(vout)/v(vin))"] 1]
 foreach {label amplitude} {20mvpp 0.01 200mvpp 0.1} {
-    set table [bench::transient level_$label $code "sin(0.9 $amplitude 1meg 2u)" 10u 5.9u 10n {vout vin}]
+    set table [bench::transient level_$label $code "sin(0.9 $amplitude 1meg)" 6u 1.9u 10n {vout vin} {} 0]
     bench::emit level_shift_${label}_db [expr {[bench::tone_gain_db $table 1e6] - $small}]
 }

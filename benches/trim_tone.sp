@@ -1,16 +1,15 @@
-* trim_tone: tone level, centre and settling into OTA A, string current, input switch
+* trim_tone: tone level and centre on vcm, settling into its load, currents, input switch
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param busy_on=0 busy_at=1 tone_at=1 source_amplitude=0.1 probe=0
+.param busy_on=0 busy_at=1 tone_at=1 source_amplitude=0.1 probe=0 vcm_level=0.9
 
-* string ends moved inwards, which moves the tone's centre in design runs
-.param top_drop=0 bottom_lift=0
-
-* the block on supplies of its own, ramped, so that its current can be read
+* the block on a supply of its own, ramped, so that its current can be read
 vdd vdd 0 {vdd}
 vblock vblock 0 dc {vdd} pwl(0 0 100n {vdd})
-vtop rtop 0 dc {vdd - top_drop} pwl(0 0 100n {vdd - top_drop})
-vbottom rbot 0 {bottom_lift}
+
+* vcm from the integrator's common-mode buffer, 100 Ohm output resistance
+vcm_source vcm_ideal 0 {vcm_level}
+rcm_source vcm_ideal vcm 100
 
 * reference and bias
 iref vdd ibias 10u
@@ -34,7 +33,7 @@ rgrid_rise grid_rise 0 1meg
 vsource source 0 dc 0.9 sin(0.9 {source_amplitude} 100k)
 rsource source vin 1k
 
-xdut vin u busy tone rtop rbot vblock 0 trim_tone
+xdut vin u busy tone vcm vblock 0 trim_tone
 iprobe 0 u dc 0 ac {probe}
 
 * OTA A of sec_hi at code 16, closed as a follower on C1 to hold its operating point
@@ -42,12 +41,12 @@ xota1 u n1 n1 0 0 0 0 vdd pbias vdd 0 ota_trim
 xota2 u n1 n1 0 0 0 0 vdd pbias vdd 0 ota_trim
 c1 n1 0 11.8p
 
-* phase_det's tone capacitor on u, its comparator held in auto-zero as between windows
+* phase_det with amp high, so that both of its threshold capacitors (CT and CA, 28 units) load
+* u, and its comparator held in auto-zero as between windows
 vdet_vout det_vout 0 0.9
-vdet_az det_az 0 {vdd}
+vdet_on det_on 0 {vdd}
 vdet_latch det_latch 0 0
-vdet_en det_en 0 {vdd}
-xdet det_vout u det_az det_latch det_en det_dec vdd 0 phase_det
+xdet det_vout u det_on det_latch det_on det_on det_dec vdd 0 phase_det
 
 * ideal 1 kOhm as the noise reference, and a quiet input for .noise
 rreference reference 0 1k
@@ -56,13 +55,13 @@ vquiet quiet 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(u) v(tone) v(source) v(vdd) i(vblock) i(vtop)
+save v(u) v(tone) v(source) v(vdd) v(vcm) i(vblock) i(vcm_source)
 
 * normal mode: a 200 mVpp, 100 kHz sine, one period on a 1024-point grid
 tran 9.765625n 11.990234375u 2u 5n
 meas tran iblock avg i(vblock) from=2u to=11.99u
-meas tran itop avg i(vtop) from=2u to=11.99u
-let ioff_na = -(iblock + itop) * 1e9
+meas tran icm_off avg i(vcm_source) from=2u to=11.99u
+let ioff_na = (abs(iblock) + abs(icm_off)) * 1e9
 echo "ioff_na = $&ioff_na"
 linearize v(u) v(source)
 set specwindow=none
@@ -83,13 +82,23 @@ tran 2p 1.56u 0.5u 250p
 meas tran supply avg v(vdd) from=0.5u to=1.5u
 meas tran low avg v(u) from=1.0u to=1.1u
 meas tran high avg v(u) from=1.45u to=1.55u
-meas tran istring avg i(vtop) from=0.55u to=1.55u
+meas tran vcm_low avg v(vcm) from=1.0u to=1.1u
+meas tran vcm_high avg v(vcm) from=1.45u to=1.55u
+meas tran isearch avg i(vblock) from=0.55u to=1.55u
+meas tran icm_avg avg i(vcm_source) from=0.55u to=1.55u
+meas tran icm_max max i(vcm_source) from=0.55u to=1.55u
+meas tran icm_min min i(vcm_source) from=0.55u to=1.55u
 let tone_pp_mv = (high - low) * 1e3
 let tone_centre_v = (high + low) / 2
-let istring_ua = -istring * 1e6
+let tone_centre_mv = (high + low - vcm_high - vcm_low) / 2 * 1e3
+let isearch_ua = -isearch * 1e6
+let ivcm_ua = ((abs(icm_max) gt abs(icm_min)) * abs(icm_max) + (abs(icm_max) le abs(icm_min)) * abs(icm_min)) * 1e6
+let ivcm_avg_ua = -icm_avg * 1e6
 echo "tone_pp_mv = $&tone_pp_mv"
-echo "tone_centre_v = $&tone_centre_v"
-echo "istring_ua = $&istring_ua"
+echo "tone_centre_mv = $&tone_centre_mv"
+echo "isearch_ua = $&isearch_ua"
+echo "ivcm_ua = $&ivcm_ua"
+echo "ivcm_avg_ua = $&ivcm_avg_ua"
 
 * edges: 50% of the tone input, and u through the middle of its step
 let half = supply / 2
@@ -119,7 +128,33 @@ let settle_fall = vecmax(outside_low[fall_first, fall_last] * time[fall_first, f
 let settle_ns = ((settle_rise gt settle_fall) * settle_rise + (settle_rise le settle_fall) * settle_fall) * 1e9
 echo "settle_ns = $&settle_ns"
 
+* the centre with vcm 50 mV off 0.9 V, on a coarser step
+alterparam vcm_level=0.85
+reset
+tran 20p 1.56u 0.5u 1n
+meas tran low avg v(u) from=1.0u to=1.1u
+meas tran high avg v(u) from=1.45u to=1.55u
+meas tran vcm_low avg v(vcm) from=1.0u to=1.1u
+meas tran vcm_high avg v(vcm) from=1.45u to=1.55u
+let tone_centre_085_mv = (high + low - vcm_high - vcm_low) / 2 * 1e3
+let tone_pp_085_mv = (high - low) * 1e3
+echo "tone_centre_085_mv = $&tone_centre_085_mv"
+echo "tone_pp_085_mv = $&tone_pp_085_mv"
+
+alterparam vcm_level=0.95
+reset
+tran 20p 1.56u 0.5u 1n
+meas tran low avg v(u) from=1.0u to=1.1u
+meas tran high avg v(u) from=1.45u to=1.55u
+meas tran vcm_low avg v(vcm) from=1.0u to=1.1u
+meas tran vcm_high avg v(vcm) from=1.45u to=1.55u
+let tone_centre_095_mv = (high + low - vcm_high - vcm_low) / 2 * 1e3
+let tone_pp_095_mv = (high - low) * 1e3
+echo "tone_centre_095_mv = $&tone_centre_095_mv"
+echo "tone_pp_095_mv = $&tone_pp_095_mv"
+
 * small signal at 10 kHz: source resistance of u in trim mode, input switch in normal mode
+alterparam vcm_level=0.9
 alterparam busy_on=1
 alterparam busy_at=1
 alterparam tone_at=1
@@ -135,16 +170,16 @@ ac lin 1 10k 10k
 let ron_ohm = mag(v(u)) - 1k
 echo "ron_ohm = $&ron_ohm"
 
-* the string must make its thermal noise: u against an ideal 1 kOhm, power per ohm, 100 kHz to 1 MHz
+* the resistors must make their thermal noise: u against an ideal 1 kOhm, power per ohm, 100 kHz to 1 MHz
 alterparam busy_on=1
 alterparam probe=0
 reset
 noise v(u) vquiet lin 2 100k 1meg
 let noise_u_nv = onoise_total / sqrt(900k) * 1e9
 echo "noise_u_nv = $&noise_u_nv"
-set string_noise = $&onoise_total
+set tone_noise = $&onoise_total
 noise v(reference) vquiet lin 2 100k 1meg
-let noise_ratio = ($string_noise^2 / $thevenin) / (onoise_total^2 / 1k)
+let noise_ratio = ($tone_noise^2 / $thevenin) / (onoise_total^2 / 1k)
 echo "noise_ratio = $&noise_ratio"
 .endc
 .end

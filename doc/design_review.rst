@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the filter was reviewed before design work by working concrete cases through it at the worst corners, with real loads, and by recomputing its budgets. Nothing was simulated in the review itself. The first table keeps its findings, most serious first, with what the design did about each. The second keeps the cases of a later reading of the plan that held. The next three keep the findings of the review of the first landing, of the plan for the drawn core and the model, and of the change that made OTA B a bank of twelve cells, numbered on from the first table. The last two keep the findings of the review of the second landing and of the review of the plan for the fourth-order filter aaf4, numbered on again.
+The plan of the filter was reviewed before design work by working concrete cases through it at the worst corners, with real loads, and by recomputing its budgets. Nothing was simulated in the review itself. The first table keeps its findings, most serious first, with what the design did about each. The second keeps the cases of a later reading of the plan that held. The next three keep the findings of the review of the first landing, of the plan for the drawn core and the model, and of the change that made OTA B a bank of twelve cells, numbered on from the first table. The next two keep the findings of the review of the second landing and of the review of the plan for the fourth-order filter aaf4, numbered on again, and the last two those of the review of aaf4's first cut and of the review of its changed search.
 
 Findings of the plan review
 ---------------------------
@@ -237,14 +237,89 @@ The plan for the fourth-order filter and the draft of its locked rows were read 
      - high
      - With the cells taking the pins while auto is low, and auto raised only after the search, every trial would be made at the pin code and the search would return 0 or 31.
      - While busy is high the cells take the trial code whatever auto is, and tcode changes only when a search ends.
-     - trim_ctrl's testbench (make test); autotrim bench, which keeps auto low through the search
+     - trim_ctrl's testbench (make logic), with auto low and high during searches; autotrim bench
    * - 26
      - medium
      - A fixed offset of the threshold is not half a code step at every code, so rounding by threshold alone spans -3.4 to +1.7% at ff_cold.
-     - After the five bits one more window spans the change from code k to k + 1, so the sampled difference holds the sum of both codes' differences, and the code nearer the threshold is kept.
-     - trim_ctrl's testbench (rounding both ways, every carry); autotrim bench against the trim bench's best code
+     - The first cut rounded with one phase window that spanned the change from code k to k + 1. That window gave way to three amplitude windows that span the two codes between which the gain crosses the -3 dB level (finding 29), so the rounding no longer depends on the phase at the cutoff.
+     - trim_ctrl's testbench (rounding both ways); make search-table against the trim bench's best code
    * - 27
      - medium
      - The MSB's code change kicks pbias in all 13 DACs, which with 1 uA in bias_gen would leave about 2.5% of G error after 3 us.
      - The settle bench steps the code as the search does at ss_cold and reads G within 0.5% 376 to 429 ns after the steps of bits 4 and 3, with bias_gen's 10 uA diode. Every bit waits 2.4 us (doc/notes/aaf4-settling-waits.md).
      - make settle
+
+Findings of the review of the first cut of aaf4
+-----------------------------------------------
+
+The first cut of aaf4 was read as netlists, RTL, benches, notes and the search's waveforms, CI was rerun on a clean clone, and the search was run at crossings of process, supply and temperature and at mismatch samples of another seed outside CI. It missed the 5% limit twice there, both at ff_cold with mismatch. The findings below explain why, and the search was changed as the last table describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 20
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run that covers it
+   * - 28
+     - high
+     - Tone centre. The resistor string put the tone at vdd/2 (0.81 V at 1.62 V, 0.99 V at 1.98 V) while the signal sits at 0.9 V, and the cutoff at a fixed code moves by about 0.2% per 10 mV of input common mode, so the search landed about 2% low at 1.98 V and 2% high at 1.62 V.
+     - vcm is a new input of aaf4 and trim_tone, the input's common mode (for example the ADC's common-mode reference). In trim mode trim_tone pushes a square current from a rail-switched node through a 9 kOhm poly resistor into u, which returns to vcm through 75 Ohm of poly and a mid-rail switch, so u = vcm +/- 20 mV at 1.8 V with every switch of the tone at a rail. The centre sits within 3 mV of the vcm pin at every corner and at vcm of 0.85 and 0.95 V (doc/notes/trim_tone-vcm.md). Every bench drives vcm from 0.9 V through 100 Ohm.
+     - trim_tone's block bench (make blocks: settle_ns, tone_centre_mv, ivcm_ua); make centre
+   * - 29
+     - high
+     - Threshold spread. The phase at the -3 dB frequency follows the sections' pole Q and moves from -175.5 to -185.6 degrees over the corners and -178.1 to -187.2 degrees over the mismatch samples of tt, about 2.4% of cutoff either way against a threshold set at tt.
+     - The binary search stays on phase and only brings the code within a step or two. A walk of amplitude decisions then finds the two codes between which the gain crosses the -3 dB level, and a rounding decision on amplitude keeps the nearer one. phase_det has a second threshold capacitor for the amplitude windows, selected by trim_ctrl. The threshold bench prints both ratios and where the drawn ratios land at every corner and mismatch sample (doc/notes/aaf4-threshold.md).
+     - make threshold; make search-table (doc/notes/aaf4-search-table.md); rows function_search and function_search_mismatch
+   * - 30
+     - high
+     - Reset. tcode had no reset, so the reset test would find it unknown after rst_n.
+     - rst_n sets tcode to 16 and clears found with every other register. A search ended by rst_n leaves 16 on tcode and found low.
+     - trim_ctrl's testbench (make logic), which checks every output on its own after rst_n with the clock stopped and running
+   * - 31
+     - medium
+     - CPU time. A CI run of the first cut on another machine took 42 min and 266 core-minutes, twice the table's 120, so a budget met by one fast run does not keep CI near 30 minutes.
+     - Both filters' configurations are cut toward 80 core-minutes together: nodesets of pbias and the sections' inner nodes for aaf (its operating points no longer fall back to gmin stepping), transients of aaf that start from the operating point where nothing needs the supply ramp, the stability benches as one deck for the filter and one for each follower, and the autotrim bench stops one 100 kHz period after busy falls (0.2 us after it for a mismatch sample, whose rows read only the cutoff). The figure reached is in doc/notes/cpu-budget.md.
+     - the table in doc/notes/cpu-budget.md
+   * - 32
+     - medium
+     - aaf4's stability deck put m on ota_trim, which ngspice can drop silently.
+     - The stability benches of both filters are command benches that run each OTA place as its own follower deck, every cell of a bank and of a load an instance of its own. At tt they print the same pole Q and phase margins as before to the last digit for aaf, and within 0.003 degrees for aaf4.
+     - rows pm_follower_* and q_* of both configurations
+
+Findings of the review of the changed search
+--------------------------------------------
+
+The plan for the tone on vcm and the last decisions on amplitude was read against the specification, the locked rows and the measured first cut, by hand and with a short script on the ideal fourth-order response to the square tone, before the change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 20
+
+   * - #
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run that covers it
+   * - 33
+     - high
+     - Amplitude samples one clk past vout's peaks read 2A sin(292.5 degrees - phi), whose slope against the code is a quarter of the peaks' slope, so at ss_cold no code reaches the threshold and the walk climbs to code 31.
+     - The amplitude windows sample 3, 4 and 5 clk after the tone's edges, the peaks of vout's fundamental near the target lying at 4. The threshold bench shows the amplitude reading crossing its drawn ratio between two codes at every corner and mismatch sample.
+     - make threshold (amplitude_code, amplitude_cost_pct)
+   * - 34
+     - medium
+     - No end to the walk. With vcm not yet up, every amplitude window reads high and the walk would step down past code 0 or wait for ever, with busy high. A search cut short by rst_n leaves nothing to tell the MCU.
+     - The walk takes at most four steps and saturates at codes 0 and 31, and the search then ends in any case. found rises only when the walk has seen the gain cross, and rst_n clears it.
+     - trim_ctrl's testbench (walks into codes 0 and 31, a walk with no crossing, rst_n in every kind of window); make vcm (vcm at 0 V and left open)
+   * - 35
+     - medium
+     - Amplitude decision budget. One unit of a threshold capacitor against 31 is up to 0.9% of cutoff at the amplitude slope, and kT/C on the summing node about 1% at 3 sigma, so the rounding could keep a code 3% off.
+     - The threshold is set in half-unit steps (two units in series give the half), and the budget at the amplitude slope is kept in doc/notes/aaf4-decision-budget.md.
+     - make threshold; phase_det's block bench (error_mv)
+   * - 36
+     - high
+     - Section w0 split. A mismatch sample at ff_cold put sec_hi's w0 15% above sec_lo's, so the response drooped by 1.5 dB at 708 kHz, lagged only 163.6 degrees at its cutoff, and the search ended three codes low at 0.880 MHz.
+     - The stability bench prints each section's w0 and Q at codes 0 and 31 and at the code nearest 1 MHz, and the split. Each amplitude decision takes the best of three instants, so a shifted peak costs at most about 1% of cutoff, and the walk may take four steps. The split over the mismatch samples and what sets the cells' G mismatch are in doc/notes/aaf4-section-split.md.
+     - stability bench (w0_split_pct); make search-table

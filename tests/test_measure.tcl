@@ -352,6 +352,17 @@ test pole_q_no_crossing {
     expect_error {measure::pole_q $freqs $re [lrange $im 1 end]} "*values*"
 }
 
+test quadrature_frequency {
+    set freqs [log_grid 1e4 1e8 20]
+    lassign [measure::quadrature $freqs {*}[lowpass $freqs 1.3e6 1.31 0.9]] f q
+    expect_relative $f 1.3e6 0.002
+    expect_relative $q 1.31 0.01
+    # an extra pole pulls the -90 degree point below w0, never above it
+    lassign [measure::quadrature $freqs {*}[lowpass $freqs 1e6 0.54 1.0 30e6]] f q
+    expect_true {$f < 1e6 && $f > 0.95e6} "-90 degrees at $f Hz"
+    expect_error {measure::quadrature $freqs {1 0} {0 -1}} "*"
+}
+
 # loop gain and phase margin
 
 test tian_two_pole {

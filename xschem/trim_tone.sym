@@ -24,11 +24,8 @@ L 7 -150 10 -130 10 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=tone dir=in}
 T {tone} -125 4 0 0 0.2 0.2 {}
 L 7 -150 30 -130 30 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=rtop dir=in}
-T {rtop} -125 24 0 0 0.2 0.2 {}
-L 7 -150 50 -130 50 {}
-B 5 -152.5 47.5 -147.5 52.5 {name=rbot dir=in}
-T {rbot} -125 44 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=vcm dir=in}
+T {vcm} -125 24 0 0 0.2 0.2 {}
 L 7 0 -90 0 -70 {}
 B 5 -2.5 -92.5 2.5 -87.5 {name=vdd dir=inout}
 T {vdd} 5 -66 0 0 0.2 0.2 {}

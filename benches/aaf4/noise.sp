@@ -30,7 +30,10 @@ vbusy busy_in 0 0
 vtone tone_in 0 0
 vaz az_in 0 {vdd}
 vlatch latch_in 0 0
-xdut vin vout ibias busy_in tone_in az_in latch_in code4 code3 code2 code1 code0 dec vdd 0 vdd 0 aaf4_analog
+vamp amp_in 0 0
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 100
+xdut vin vout ibias vcm busy_in tone_in az_in latch_in amp_in code4 code3 code2 code1 code0 dec vdd 0 aaf4_analog
 cadc vout 0 1p
 
 .control

@@ -35,18 +35,21 @@ xclock clk_run d_clk bench_clock
 * quiet input through the source resistance, ADC load
 vsrc source 0 0.9
 rsource source vin 1k
-xanalog vin vout ibias busy_in tone_in az_in latch_in
-+ code4_in code3_in code2_in code1_in code0_in dec vdd 0 vdd 0 aaf4_analog
+* vcm from the MCU's common-mode buffer: 0.9 V behind 100 Ohm, rising with the supply
+vvcm vcm_source 0 pwl(0 0 1u 0.9)
+rvcm vcm_source vcm 100
+xanalog vin vout ibias vcm busy_in tone_in az_in latch_in amp_in
++ code4_in code3_in code2_in code1_in code0_in dec vdd 0 aaf4_analog
 xlogic d_clk rst_n start auto code4 code3 code2 code1 code0 dec
-+ busy_in tone_in az_in latch_in code4_in code3_in code2_in code1_in code0_in
-+ busy tcode4 tcode3 tcode2 tcode1 tcode0 vdd 0 aaf4_logic
++ busy_in tone_in az_in latch_in amp_in code4_in code3_in code2_in code1_in code0_in
++ busy tcode4 tcode3 tcode2 tcode1 tcode0 found vdd 0 aaf4_logic
 cadc vout 0 1p
 
 .control
 set num_threads=1
 set xtrtol=7
 option klu
-save i(vdd) v(vout) v(busy)
+save i(vdd) i(vvcm) v(vout) v(busy)
 tran 10n 14u
 meas tran idd avg i(vdd) from=7u to=9u
 let idd_ua = -idd * 1e6
@@ -65,5 +68,14 @@ echo "busy_low_v = $&busy_level"
 meas tran isearch avg i(vdd) from=12u to=14u
 let isearch_ua = -isearch * 1e6
 echo "isearch_ua = $&isearch_ua"
+
+* the tone's current from vcm, idle and during the search
+meas tran ivcm_idle avg i(vvcm) from=7u to=9u
+let ivcm_idle_na = -ivcm_idle * 1e9
+echo "ivcm_idle_na = $&ivcm_idle_na"
+meas tran ivcm_peak max i(vvcm) from=12u to=14u
+meas tran ivcm_trough min i(vvcm) from=12u to=14u
+let ivcm_search_ua = (ivcm_peak - ivcm_trough) / 2 * 1e6
+echo "ivcm_search_ua = $&ivcm_search_ua"
 .endc
 .end

@@ -7,6 +7,8 @@ namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable trim_cache [dict create]
     variable product aaf
+    # the input's common mode: vin's DC level in the AC benches and aaf4's vcm
+    variable common_mode 0.9
     namespace export code_level alter_code
 }
 
@@ -135,37 +137,69 @@ proc bench::fixture {code input {ramp_us 0} {tone2 {}} {adc_load 1}} {
     return $text
 }
 
-# The filter. aaf4's control lines stay in normal mode: busy, tone and latch low, az high.
-# Without a supply ramp, aaf4's operating points start from the nodesets of its standby
-# state at the run's corner (benches/aaf4/nodesets/, written by make nodesets).
+# The filter. aaf4's control lines stay in normal mode: busy, tone, latch and amp low, az
+# high. Without a supply ramp, the operating points start from the nodesets of the standby
+# state at the run's corner (benches/nodesets/ and benches/aaf4/nodesets/, written by make
+# nodesets).
 proc bench::dut {ramp_us} {
     variable product
     variable root
     if {$product eq "aaf"} {
-        return "xdut vin vout code4 code3 code2 code1 code0 ibias vdd 0 aaf\n"
+        set text "xdut vin vout code4 code3 code2 code1 code0 ibias vdd 0 aaf\n"
+        if {$ramp_us == 0} {
+            append text ".include [nodesets]\n"
+        }
+        return $text
     }
     set vdd [vdd]
     set text ""
-    foreach {line level} [list busy 0 tone 0 az $vdd latch 0] {
+    foreach {line level} [list busy 0 tone 0 az $vdd latch 0 amp 0] {
         if {$ramp_us > 0 && $level != 0} {
             append text "v$line ${line}_in 0 pwl(0 0 [format %gu $ramp_us] $level)\n"
         } else {
             append text "v$line ${line}_in 0 $level\n"
         }
     }
-    append text "xdut vin vout ibias busy_in tone_in az_in latch_in code4 code3 code2 code1 code0 dec vdd 0 vdd 0 aaf4_analog\n"
+    append text [vcm_source {} $ramp_us]
+    append text "xdut vin vout ibias vcm busy_in tone_in az_in latch_in amp_in code4 code3 code2 code1 code0 dec vdd 0 aaf4_analog\n"
     if {$ramp_us == 0} {
         append text ".include [nodesets]\n"
     }
     return $text
 }
 
-# The nodesets of aaf4 at the run's corner; a mismatch sample takes those of its corner.
+# aaf4's vcm pin, driven as the MCU's common-mode buffer would drive it: the common mode (or
+# the level given) behind the buffer's output resistance of 100 Ohm, rising with the supply
+# where it ramps
+proc bench::vcm_source {{level {}} {ramp_us 0}} {
+    variable common_mode
+    if {$level eq {}} {
+        set level $common_mode
+    }
+    measure::check_number "vcm level" $level
+    if {$ramp_us > 0} {
+        set source "pwl(0 0 [format %gu $ramp_us] $level)"
+    } else {
+        set source $level
+    }
+    return "vvcm vcm_source 0 $source\nrvcm vcm_source vcm 100\n"
+}
+
+# The nodesets of the filter at the run's corner. A mismatch sample takes those of its
+# corner, and a corner of a run outside CI (a crossing such as ff_cold_low_supply) those of
+# the corner whose name it starts with, or tt's; a nodeset is only a starting guess.
 proc bench::nodesets {} {
     variable root
+    variable product
     set corner [setting CORNER]
     regsub {_sample_[0-9]+$} $corner {} corner
-    set path [file join $root benches aaf4 nodesets $corner.spice]
+    set folder [expr {$product eq "aaf" ? [file join $root benches nodesets] : [file join $root benches aaf4 nodesets]}]
+    if {![file exists [file join $folder $corner.spice]]} {
+        if {![regexp {^(ss_cold|ss_hot|ff_cold|ff_hot)_} $corner -> corner]} {
+            set corner tt
+        }
+    }
+    set path [file join $folder $corner.spice]
     if {![file exists $path]} {
         error "$path is missing; make nodesets writes it"
     }
@@ -186,15 +220,19 @@ proc bench::logic_models {} {
         ".model trim_ctrl_rtl d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" ""] \n]
 }
 
-# The 16 MHz clock as a digital node d_clk, running from start_us to stop_us. Its edges
-# reach only the logic, so they stay digital: as a voltage, every edge would stop the
-# analog solver (about five times the run time of a search).
-proc bench::clock {start_us stop_us} {
+# The 16 MHz clock as a digital node d_clk, from start_us until the search is over: it runs
+# for one microsecond and then as long as busy is high. Its edges reach only the logic, so
+# they stay digital: as a voltage, every edge would stop the analog solver (about five times
+# the run time of a search).
+proc bench::clock {start_us} {
     variable root
     set vdd [vdd]
+    set half [expr {$vdd / 2.0}]
+    set first [expr {$start_us * 1e-6}]
+    set until [expr {($start_us + 1) * 1e-6}]
     return [join [list \
         ".include [file join $root benches aaf4 clock.spice]" \
-        "vclk_run clk_run 0 pwl(0 0 ${start_us}u 0 [expr {$start_us + 0.001}]u $vdd ${stop_us}u $vdd [expr {$stop_us + 0.001}]u 0)" \
+        "bclk_run clk_run 0 v = (time > $first && (time < $until || v(busy) > $half)) ? $vdd : 0" \
         "xclock clk_run d_clk bench_clock" ""] \n]
 }
 
@@ -212,35 +250,61 @@ proc bench::check_logic_log {name} {
 }
 
 # The strobes that trim_ctrl gave the analog part during a search, as its buffers drove
-# them: every tone period 1 us, az falling one clk after a tone fall, latch one clk wide
-# and rising one clk after a tone rise, and five or six windows in all.
+# them. Every tone period is 1 us. Five phase windows come first (amp low), with az falling
+# one clk after a tone fall and latch rising one clk after a tone rise; then amp rises once
+# and stays high, and the amplitude windows fall 3, 4 or 5 clk after the tone's edges, at
+# most 18 of them. latch is one clk wide, az is high for 400 ns or more
+# before it falls, and amp never moves while az is low.
 proc bench::check_strobes {path busy_rise busy_fall} {
     set table [measure::read_table $path]
     set times [dict get $table time]
     set half [expr {[vdd] / 2.0}]
+    set clk 62.5e-9
+    set tolerance 3e-9
     set inside [list]
-    foreach name {tone az latch} {
+    foreach name {tone az latch amp} {
         foreach direction {rise fall} {
             set edges {}
             foreach t [measure::crossings $times [dict get $table v(xanalog.$name)] $half $direction] {
-                if {$t > $busy_rise && $t < $busy_fall} {
+                if {$t > $busy_rise && $t < $busy_fall + 2 * $clk} {
                     lappend edges $t
                 }
             }
             dict set inside $name $direction $edges
         }
     }
-    set tolerance 3e-9
     set rises [dict get $inside tone rise]
     foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
         if {abs($later - $earlier - 1e-6) > $tolerance} {
             error "a tone period of [expr {($later - $earlier) * 1e9}] ns at [expr {$earlier * 1e6}] us"
         }
     }
-    set windows [llength [dict get $inside latch rise]]
-    if {$windows < 5 || $windows > 6} {
-        error "$windows decision windows in the search, not 5 or 6"
+
+    # amp rises once, after the phase windows
+    set amp_rises [dict get $inside amp rise]
+    if {[llength $amp_rises] != 1} {
+        error "amp rose [llength $amp_rises] times in the search, not once"
     }
+    set amp_on [lindex $amp_rises 0]
+    foreach t [dict get $inside amp fall] {
+        if {$t < $busy_fall - $tolerance} {
+            error "amp fell at [expr {$t * 1e6}] us, before the search ended"
+        }
+    }
+
+    set phase_windows 0
+    set amplitude_windows 0
+    foreach t [dict get $inside latch rise] {
+        if {$t < $amp_on} {incr phase_windows} else {incr amplitude_windows}
+    }
+    if {$phase_windows != 5} {
+        error "$phase_windows phase windows in the search, not 5"
+    }
+    if {$amplitude_windows < 1 || $amplitude_windows > 18} {
+        error "$amplitude_windows amplitude windows in the search, not 1 to 18"
+    }
+
+    # each strobe edge at its count after a tone edge
     foreach {strobe direction tone_direction} {az fall fall latch rise rise} {
         foreach t [dict get $inside $strobe $direction] {
             set nearest {}
@@ -249,14 +313,44 @@ proc bench::check_strobes {path busy_rise busy_fall} {
                     set nearest $edge
                 }
             }
-            if {$nearest eq {} || abs($t - $nearest - 62.5e-9) > $tolerance} {
-                error "$strobe $direction at [expr {$t * 1e6}] us is not one clk after a tone edge"
+            set counts [expr {$t < $amp_on ? {1} : {3 4 5}}]
+            set matched 0
+            foreach count $counts {
+                if {$nearest ne {} && abs($t - $nearest - $count * $clk) <= $tolerance} {
+                    set matched 1
+                }
+            }
+            if {!$matched} {
+                error "$strobe $direction at [expr {$t * 1e6}] us is not $counts clk after a tone edge"
             }
         }
     }
     foreach up [dict get $inside latch rise] down [dict get $inside latch fall] {
-        if {$down eq {} || abs($down - $up - 62.5e-9) > $tolerance} {
+        if {$down eq {} || abs($down - $up - $clk) > $tolerance} {
             error "latch at [expr {$up * 1e6}] us is not one clk wide"
+        }
+    }
+
+    # az high long enough before each fall, and amp still while az is low
+    set az_rises [measure::crossings $times [dict get $table v(xanalog.az)] $half rise]
+    foreach t [dict get $inside az fall] {
+        set last {}
+        foreach rise $az_rises {
+            if {$rise < $t} {
+                set last $rise
+            }
+        }
+        if {$last ne {} && $t - $last < 400e-9 - $tolerance} {
+            error "az fell at [expr {$t * 1e6}] us after only [expr {($t - $last) * 1e9}] ns high"
+        }
+        set next {}
+        foreach rise $az_rises {
+            if {$rise > $t && $next eq {}} {
+                set next $rise
+            }
+        }
+        if {$t < $amp_on && $next ne {} && $amp_on < $next} {
+            error "amp rose at [expr {$amp_on * 1e6}] us while az was low"
         }
     }
 }
@@ -484,10 +578,11 @@ proc bench::trim_gains {} {
     return $gains
 }
 
-# Transient from a supply ramp; returns the table of the saved nodes
-proc bench::transient {name code input tstop tstart tmax nodes {tone2 {}}} {
+# Transient from a supply ramp over ramp_us, or from the operating point where ramp_us is 0;
+# returns the table of the saved nodes
+proc bench::transient {name code input tstop tstart tmax nodes {tone2 {}} {ramp_us 1}} {
     set deck [preamble "* $name, code $code"]
-    append deck [fixture $code $input 1 $tone2]
+    append deck [fixture $code $input $ramp_us $tone2]
     set vectors [lmap node $nodes {string cat "v(" $node ")"}]
     append deck [control [join [list \
         "set wr_singlescale" "set wr_vecnames" \
@@ -521,8 +616,9 @@ proc bench::response_sweep {name title codes points_per_decade {setup {}} {band 
         }
     }
     lappend body "echo RESULT done 1"
+    variable common_mode
     set deck [preamble "* $title"]
-    append deck [fixture 0 "dc 0.9 ac 1"]
+    append deck [fixture 0 "dc $common_mode ac 1"]
     append deck [control [join $body \n]]
     run $name $deck done
 
@@ -554,6 +650,64 @@ proc bench::read_response {path} {
         }
     }
     return $table
+}
+
+# The phase margin at codes 0 and 31 of one OTA place as a follower on its filter load, loop
+# broken at its inverting input by a Tian probe: cells ota_trim instances in parallel, the
+# filter capacitor array, and loads as triples of count, inp and inn (mid is the input's
+# level, out the follower's output, and every load's output is held at mid-supply). extra
+# may name adc (the 1 pF sampling capacitor) and phase_det (on standby). Returns a dict of
+# code -> margin in degrees.
+proc bench::follower_margins {place cells capacitor loads extra top} {
+    set vdd [vdd]
+    set deck [preamble "* follower $place"]
+    append deck "vdd vdd 0 $vdd\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append deck "vcode$bit code$bit 0 0\n"
+    }
+    append deck "iref 0 ibias 10u\nrref ibias 0 10meg\nxbias ibias pbias vdd 0 bias_gen\n"
+    append deck "vmid mid 0 0.9\nvq q 0 0.9\n"
+    for {set i 0} {$i < $cells} {incr i} {
+        append deck "xota$i mid x out code0 code1 code2 code3 code4 pbias vdd 0 ota_trim\n"
+    }
+    append deck "vprobe x out dc 0 ac 1\niprobe 0 x dc 0 ac 0\n"
+    append deck "xc out 0 $capacitor\n"
+    set index 0
+    foreach {count inp inn} $loads {
+        for {set i 0} {$i < $count} {incr i} {
+            append deck "xload$index $inp $inn q code0 code1 code2 code3 code4 pbias vdd 0 ota_trim\n"
+            incr index
+        }
+    }
+    if {"adc" in $extra} {
+        append deck "cadc out 0 1p\n"
+    }
+    if {"phase_det" in $extra} {
+        append deck "vdet_u det_u 0 0.9\nvdet_az det_az 0 $vdd\nvdet_off det_off 0 0\n"
+        append deck "xdet out det_u det_az det_off det_off det_off det_dec vdd 0 phase_det\n"
+    }
+    set body [list "set wr_singlescale" "set wr_vecnames" "save v(x) i(vprobe)"]
+    foreach code {0 31} {
+        lappend body {*}[alter_code $code] \
+            "alter @vprobe\[acmag\] = 1" "alter @iprobe\[acmag\] = 0" \
+            "ac dec 40 10k $top" "set first = \$curplot" \
+            "let vv = v(x)" "let iv = i(vprobe)" \
+            "alter @vprobe\[acmag\] = 0" "alter @iprobe\[acmag\] = 1" \
+            "ac dec 40 10k $top" \
+            "let vi = v(x)" "let ii = i(vprobe)" \
+            "let vv = {\$first}.vv" "let iv = {\$first}.iv" \
+            "wrdata probe_${place}_$code.txt vv vi iv ii" "destroy all"
+    }
+    lappend body "echo RESULT done 1"
+    append deck [control [join $body \n]]
+    run follower_$place $deck done
+
+    set margins [dict create]
+    foreach code {0 31} {
+        set table [measure::read_table [file join [dir] probe_${place}_$code.txt]]
+        dict set margins $code [probe_phase_margin $table]
+    }
+    return $margins
 }
 
 # Phase margin from the table of a Tian probe run (columns vv, vi, ii, iv)

@@ -273,7 +273,9 @@ proc measure::square_difference {freqs re im f_tone start_delay end_delay {nharm
     return $sum
 }
 
-proc measure::pole_q {freqs re im} {
+# The -90 degree point of a second-order section: its frequency (w0 / 2 pi) and the gain
+# there over the gain at the first frequency, which is the pole Q
+proc measure::quadrature {freqs re im} {
     check_frequencies $freqs
     check_numbers "real part" $re
     check_numbers "imaginary part" $im
@@ -298,11 +300,18 @@ proc measure::pole_q {freqs re im} {
             }
             # same fraction of the log-frequency step for both quantities
             set fraction [expr {(-90.0 - $p1) / ($p2 - $p1)}]
+            set f1 [lindex $freqs $i]
+            set f2 [lindex $freqs $i+1]
+            set frequency [expr {$f1 * pow(double($f2) / $f1, $fraction)}]
             set magnitude [expr {$m1 * pow(double($m2) / $m1, $fraction)}]
-            return [expr {$magnitude / $reference}]
+            return [list $frequency [expr {$magnitude / $reference}]]
         }
     }
     error "phase never crosses -90 degrees"
+}
+
+proc measure::pole_q {freqs re im} {
+    return [lindex [quadrature $freqs $re $im] 1]
 }
 
 # loop gain by Tian's method

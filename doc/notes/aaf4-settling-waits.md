@@ -16,4 +16,6 @@ With bias_gen's 10 uA output diode, pbias takes the MSB's kick back in well unde
 
 ## The waits
 
-A decision window opens at count 9 of the tone period that follows the wait, so a wait of W periods gives W + 0.4 us between the code change and the first sample. trim_ctrl waits two periods for every bit (WAIT_PERIODS) and four after the start (INIT_PERIODS), which gives 2.4 us after a code change: about five times G's settling time and 5.7 time constants of the envelope, where the step's residue in the sampled difference is 0.3% of the change. The search then takes 19.4 to 24.4 us at 16 MHz (trim_ctrl's testbench). With the first waits of the plan (3, 3, 2, 2 and 2 periods, and 8 after the start) the same testbench gave 25.4 to 30.4 us.
+A phase window opens at count 9 of the tone period that follows the wait, so a wait of W periods gives W + 0.4 us between the code change and the first sample. The first cut waited two periods for every bit and four after the start, which gives 2.4 us after a code change: about five times G's settling time and 5.7 time constants of the envelope, where the step's residue in the sampled difference is 0.3% of the change.
+
+The search with its amplitude walk (doc/notes/trim_ctrl-amplitude-walk.md) has more code changes, so the waits now follow the highest bit that a change moves: two periods when it is bit 4 or 3 and one period otherwise, one period after the amplitude threshold is selected, and two periods inside a rounding window, whose samples straddle a code switch. The start waits two periods and then the wait of bit 4. A one-code step of the walk moves the envelope by a few percent of its amplitude, and 1.3 to 1.4 us leave a residue of about 5% of that step, under 0.2% of cutoff. With these waits the longest search, four walk steps and three rounding windows included, takes 45.7 us at 16 MHz, and trim_ctrl's testbench saw 17.5 to 45.7 us over its cases (2026-12-26).

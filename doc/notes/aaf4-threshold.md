@@ -1,27 +1,39 @@
-# The search's threshold
+# The search's thresholds
 
-## What the plan assumed and what the filter does
+phase_det decides dec = 1 (raise the code) when vout(latch) - vout(az) + r (u(latch) - u(az)) > 0, with r a capacitor ratio against the 31 units of CS on vout. The search uses two ratios. In a phase window the samples are taken one clk after a tone fall and one clk after the next rise, and r is CT / CS = 12 / 31. In an amplitude window they fall on vout's peaks near the target, 3, 4 or 5 clk after the tone's edges, and r is (CT + CA) / CS = 28 / 31 (doc/notes/phase_det-amplitude-threshold.md). In each kind, the reading -(vout(latch) - vout(az)) / (u(latch) - u(az)) rises with the code, and the decision raises the code while the reading lies below r.
 
-The plan expected aaf4 to lag about 194 degrees at its own -3 dB frequency, 14 degrees past the ideal Butterworth's 180, because each OTA adds 3 to 4 degrees and the capacitors restore Q. The threshold bench (benches/aaf4/threshold.tcl, `make threshold`) sweeps all 32 codes in AC from vin to vout and reads the phase at the -3 dB frequency of the code nearest 1 MHz. At tt it is -180.4 degrees: with Q restored, the excess phase shows in the pole Q and hardly in the phase at the cutoff. Over the corners it is not small, though:
+## How the ratios are set
 
-| corner | code nearest 1 MHz | its cutoff | phase at the cutoff | r for a 1 MHz cutoff |
-|---|---|---|---|---|
-| tt | 12 | 0.997 MHz | -180.4 deg | 0.324 |
-| ss_cold | 14 | 0.997 MHz | -175.5 deg | 0.390 |
-| ss_hot | 21 | 1.005 MHz | -178.0 deg | 0.359 |
-| ff_cold | 5 | 0.999 MHz | -182.1 deg | 0.299 |
-| ff_hot | 10 | 1.002 MHz | -185.6 deg | 0.251 |
+The threshold bench (benches/aaf4/threshold.tcl, `make threshold`) sweeps all 32 codes in AC, finds the fractional code whose cutoff is exactly 1 MHz, and sums the square tone's odd harmonics through each code's response at the window's instants (measure::square_difference, with phase_det's 0.9 ns sample delay). The amplitude reading is the best of its three instant pairs, as trim_ctrl counts it.
 
-(`signoff sim signoff/aaf4.toml threshold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, 2026-12-25, extracted ota_trim.)
+AC alone reads the filter about 2% slow at the tone's level, because the core's G grows with the signal (doc/notes/aaf4-threshold-tone-level.md). The bench therefore also runs the filter in trim mode, with trim_tone's own tone and both of phase_det's threshold capacitors on u, at the two codes around 1 MHz, reads both kinds of window from the transient, and shifts every code's AC reading by the difference. At tt the transient asks for r = 0.392 in phase windows and 0.900 in amplitude windows, so CT is 12 units and CT + CA is 28. Both counts fall on whole units of the half-unit grid.
 
-The spread of 10 degrees is about five times the plan's budget of 0.7 degrees an OTA. It is the term that limits the search at the corners.
+## Over the corners and mismatch
 
-## The ratio r
+The drawn ratios land the decisions at these cutoffs, in percent from 1 MHz (`make threshold`, 2026-12-26, extracted ota_trim, the other leaves on their schematics):
 
-phase_det decides dec = 1 (raise the code) when vout(latch) - vout(az) + r (u(latch) - u(az)) > 0. Its two samples are taken one clk after a falling and one clk after the next rising edge of the tone, and the tone's rising step falls inside the window. For a filter whose cutoff sits exactly at the tone frequency, the bench sums the odd harmonics of the square tone through the measured response at those instants (measure::square_difference, 62.5 ns plus phase_det's own 0.9 ns) and reads the difference per volt of tone step; r is that number with its sign turned, taken between the two codes whose cutoffs bracket 1 MHz. At tt r = 0.324, and phase_det's tone capacitor is 10 units against 31 on vout (0.323). One code step moves the sampled difference by 0.11 to 0.16 of the tone step, 4 to 6 mV at the 36 mV tone of tt.
+| corner | code nearest 1 MHz | phase at its cutoff | r for phase | phase lands | r for amplitude | amplitude lands | level shift of the amplitude reading |
+|---|---|---|---|---|---|---|---|
+| tt | 12 (0.997 MHz) | -180.4 deg | 0.392 | -0.1% | 0.900 | +0.3% | 0.031 |
+| ss_cold | 14 (0.999 MHz) | -175.7 deg | 0.425 | -1.2% | 0.886 | +2.0% | 0.021 |
+| ss_hot | 21 (1.005 MHz) | -178.1 deg | 0.398 | -0.3% | 0.891 | +1.1% | 0.021 |
+| ff_cold | 5 (0.999 MHz) | -182.1 deg | 0.412 | -0.8% | 0.919 | -0.9% | 0.054 |
+| ff_hot | 10 (1.002 MHz) | -185.6 deg | 0.339 | +1.4% | 0.921 | -1.0% | 0.056 |
 
-With the threshold set at tt, the spread of r over the corners moves the decision by about 0.6 of a code at ss_cold (toward lower codes) and 0.5 of a code at ff_hot (toward higher codes), 2.5 to 3% of cutoff before the rounding. The plan budgeted 1.5%.
+At the five mismatch samples of tt (`make threshold`, same day):
 
-## Consequence for trim_tone
+| sample | code nearest 1 MHz | phase at its cutoff | r for phase | phase lands | r for amplitude | amplitude lands | level shift |
+|---|---|---|---|---|---|---|---|
+| 1 | 12 (0.999 MHz) | -172.2 deg | 0.485 | -3.3% | 0.888 | +1.4% | 0.027 |
+| 2 | 13 (1.004 MHz) | -184.2 deg | 0.334 | +1.5% | 0.911 | -0.4% | 0.044 |
+| 3 | 11 (0.990 MHz) | -184.8 deg | 0.339 | +1.4% | 0.907 | -0.2% | 0.041 |
+| 4 | 11 (1.005 MHz) | -176.7 deg | 0.416 | -0.9% | 0.890 | +1.4% | 0.021 |
+| 5 | 13 (0.995 MHz) | -183.5 deg | 0.358 | +0.8% | 0.904 | 0.0% | 0.035 |
 
-Ten units of tone capacitor put 130 fF on u, where the first phase_det had 52 fF. trim_tone's string, sized for 2 ns with the lighter load, would have settled in about 2.8 ns at ss. Its resistors went from 1.41 um to 2.85 um width at the same length, which halves the string's resistance. u now settles to 1% of its step within 1.72 ns at ss_hot with phase_det on u, and the string draws 0.51 to 0.88 mA during a search (trim_tone's block bench, `make blocks`, 2026-12-25).
+Sample 1 is the one whose sections' w0 split by 11% at code 12 (doc/notes/aaf4-section-split.md): its phase at the cutoff is 8 degrees short of tt's, and the phase decision lands 3.3% low, while the amplitude decision on the best of three instants lands 1.4% high.
+
+The amplitude reading crosses its drawn ratio between two neighbouring codes at every corner and sample: the bench fails where it does not. What is left in the amplitude decision is mostly the level shift, which is larger at the fast corners than at the slow ones. 28 units sit in the middle of the ratios that the corners ask for (0.886 to 0.921), so the amplitude decisions land within about 2% of 1 MHz before the rounding. The phase decisions land within 1.4% at the corners, and the walk that follows them needs one or two steps.
+
+## What changed from the first cut
+
+The first cut set one phase ratio, 10 / 31, from AC alone at tt (r = 0.324), and its decision at the cutoff spread from -175.5 to -185.6 degrees over the corners, 2.5 to 3% of cutoff before the rounding. Its rounding was a phase window too. Both now matter less: the phase search only has to come within a step or two, and the amplitude decisions do not depend on the pole Q. The first cut also centred the tone at vdd/2 (doc/notes/aaf4-tone-centre.md).

@@ -10,7 +10,7 @@ x sits at the LVT inverter's trip point, 0.71 V at ss_cold and 0.95 V at ff_hot.
 
 The first cut took the first sample when stage 1 left auto-zero, with x held by the auto-zero loop, and the second on the charge amplifier. The two states split the switch's channel charge differently, so the error grew with the switch's width and moved with the corner. Releasing stage 1 a few hundred picoseconds before the switch opened did not help, because x still carried its own release kick when the switch opened, and the error reached 1 to 2 mV at the cold corners.
 
-Stage 1 is now auto-zeroed only by a 10 to 30 ns pulse after az rises and then waits, for 400 ns or more, as a charge amplifier. Both edges meet it settled, the charge of the switch cancels between them, and the error with a step input is -0.01 to -0.07 mV over the five corners.
+Stage 1 is now auto-zeroed only by a 10 to 30 ns pulse after az rises (and again after amp changes, doc/notes/phase_det-amplitude-threshold.md) and then waits, for 400 ns or more, as a charge amplifier. Both edges meet it settled, the charge of the switch cancels between them, and the error with a step input is -0.01 to -0.07 mV over the five corners.
 
 ## Releases with the input held off
 

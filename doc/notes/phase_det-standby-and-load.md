@@ -2,7 +2,7 @@
 
 ## Standby current
 
-With en low every stage of phase_det is switched off (x to vss, footers open), and the logic should draw leakage only. The first cut used standard PMOS at minimum length in its gates. Each such device leaks 37 nA at ff and 85 C with the full supply across it, and the cell drew 418 nA with en low at ff_hot. The logic now uses HVT PMOS at minimum length, as the kit's standard cells do (0.07 nA for the same device), and the cell draws 0.1 to 1.6 nA with en low over the corners.
+With en low every stage of phase_det is switched off (x to vss, footers open), and the logic should draw leakage only. The first cut used standard PMOS at minimum length in its gates. Each such device leaks 37 nA at ff and 85 C with the full supply across it, and the cell drew 418 nA with en low at ff_hot. The logic now uses HVT PMOS at minimum length, as the kit's standard cells do (0.07 nA for the same device). With the threshold select of the amplitude windows added, the cell draws 0.13 to 2.0 nA with en low over the corners (0.3 nA at tt).
 
 The stage inputs x2 and x3 are left floating with en low, so their inverters carry footers instead of pull-downs. A pull-down on those nodes would leak into the charge they hold through a 5 us window. With 52 fF on x2, each picoampere that leaks for 5 us is about 0.04 mV at the input.
 
