@@ -1,6 +1,6 @@
 # The amplitude threshold of phase_det
 
-phase_det decides dec = 1 when vout(latch) - vout(az) + r (u(latch) - u(az)) > 0, where r is the capacitance that couples the tone node u onto the summing node x, counted against the 31 units of CS on vout. In a phase window r is CT / CS = 10 / 31. The last decisions of the search compare the amplitude of vout's 1 MHz fundamental with the -3 dB level. Their windows sample on the peaks (az falls 4 clk after the tone falls, latch rises 4 clk after it rises, and the same one clk earlier and later), and the threshold bench at tt asks for r = 0.869 there, 26.94 units. We make it 27 units: a second capacitor CA of 17 units joins CT while the new input amp is high, so r = 27 / 31 = 0.871.
+phase_det decides dec = 1 when vout(latch) - vout(az) + r (u(latch) - u(az)) > 0, where r is the capacitance that couples the tone node u onto the summing node x, counted against the 31 units of CS on vout. In a phase window r is CT / CS = 12 / 31. The last decisions of the search compare the amplitude of vout's 1 MHz fundamental with the -3 dB level. Their windows sample on the peaks (az falls 4 clk after the tone falls, latch rises 4 clk after it rises, and the same one clk earlier and later), and there r = 27.5 / 31: a second capacitor CA of 15.5 units joins CT while the new input amp is high. How the two ratios were set, in three steps, is in doc/notes/aaf4-threshold.md and doc/notes/aaf4-threshold-tone-level.md: the first cut of this change drew 10 and 27 units from AC alone, a transient at the tone's level at tt asked for 12 and 28, and the search's own readings over the corners, about 1% below that transient, put the amplitude ratio at 27.5.
 
 ## Ports
 
@@ -11,7 +11,7 @@ phase_det decides dec = 1 when vout(latch) - vout(az) + r (u(latch) - u(az)) > 0
 | az | in | high: auto-zero, falling edge: first sample |
 | latch | in | rising edge: second sample, high: decision latch transparent |
 | en | in | low: standby, leakage only |
-| amp | in | high: amplitude threshold (27 / 31), low: phase threshold (10 / 31) |
+| amp | in | high: amplitude threshold (27.5 / 31), low: phase threshold (12 / 31) |
 | dec | out | decision |
 | vdd, vss | supply | |
 
@@ -27,7 +27,8 @@ The gate only has to charge CA within the 190 ns between a tone edge and the ear
 
 | device | size | reason |
 |---|---|---|
-| CA[16:0] | 17 units of 2.4 um MIM | 10 + 17 = 27 units for r = 0.871; the same unit as CS and CT, so the ratio holds over the MIM corners |
+| CA[14:0], CAH1, CAH2 | 15 units and a half unit of 2.4 um MIM | 12 + 15.5 = 27.5 units for r = 0.887; the same unit as CS and CT, so the ratio holds over the MIM corners |
+| MAH | nfet_01v8 0.42 / 0.15 um, gate and source on vss | holds mh, the middle of the half unit, by its junction |
 | MUN | nfet_01v8_lvt 1 / 0.15 um | with MUP, 16 kOhm or less at mid-rail at ss_cold |
 | MUP | pfet_01v8_lvt 2 / 0.35 um | 0.35 um is the shortest LVT PMOS in the kit |
 | MUG | nfet_01v8 0.42 / 0.15 um | full gate drive to vss; it only discharges CA |
@@ -53,25 +54,25 @@ The millivolt that ua still has to go when a1 falls only moves o1 by about a mil
 
 ## Half units
 
-The count is set in half-unit steps. If a later run of the threshold bench asks for 27.5 units, CA keeps its 17 units and gets a half unit beside it; for 26.5, CA drops to 16 units (CA[15:0]) and gets the half unit. A half unit is two units in series from x to ua, drawn as a second vector instance of two, the first with its top plate on x as in CA and the second with its top plate on the middle node. The middle node needs a DC path, or the operating point has a floating node. The drain of an off switch gives it one: a minimum nfet_01v8 from the middle node to vss with its gate on vss, whose junction leakage holds the node near vss while carrying no signal. The middle node's own capacitance to vss (a bottom plate and the drain) makes the half unit a little less than half, so check it in the block bench's r_eff_amp.
+The counts are set in half-unit steps, and the amplitude threshold uses one. A half unit is two units in series from x to ua, CAH1 with its top plate on x as in CA and CAH2 with its top plate on the middle node mh. mh needs a DC path, or the operating point has a floating node. The drain of an off switch gives it one: MAH, a minimum nfet_01v8 from mh to vss with its gate on vss, whose junction leakage holds the node near vss while carrying no signal. mh's own capacitance to vss (a bottom plate and the drain) makes the half unit a little less than half, and the block bench reads r_eff_amp 0.8877 at tt against 27.5 / 31 = 0.8871.
 
 ## Results
 
-`signoff sim -j 1 signoff/aaf4.toml phase_det --corner tt,ss_cold,ss_hot` and `--corner ff_cold,ff_hot`, then `signoff sim -j 2 signoff/aaf4.toml phase_det --corner tt --samples 5`, all on 2026-12-26 with phase_det's schematic and the kit's buffers. The errors are taken against the ideal decision with 10 / 31 (phase) or 27 / 31 (amplitude), as in the bench, and error_mv is the larger of the two.
+`signoff sim -j 2 signoff/aaf4.toml phase_det trim_tone --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` and `signoff sim -j 2 signoff/aaf4.toml phase_det --corner tt --samples 5`, on 2026-12-26 with CT of 12 units, CA of 15.5 and phase_det's schematic and the kit's buffers. The errors are taken against the ideal decision with 12 / 31 (phase) or 27.5 / 31 (amplitude), as in the bench, and error_mv is the larger of the two.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, 5 samples |
 |---|---|---|---|---|---|---|
-| error_amp_mv | -0.036 | -0.052 | -0.044 | -0.062 | -0.093 | -0.039 to -0.012 |
-| error_phase_mv | -0.013 | -0.036 | -0.024 | -0.040 | -0.067 | -0.024 to 0.003 |
-| r_eff_amp | 0.8719 | 0.8723 | 0.8721 | 0.8725 | 0.8733 | 0.8713 to 0.8719 |
-| r_eff_phase | 0.3229 | 0.3235 | 0.3232 | 0.3236 | 0.3243 | 0.3225 to 0.3232 |
-| late_shift_mv | -0.021 | -0.011 | -0.012 | -0.021 | -0.021 | -0.021 to -0.013 |
-| amp_switch_mv | 0.002 | -0.002 | -0.002 | 0.002 | -0.002 | -0.002 to 0.006 |
-| cu_amp_ff (amp high) | 348 | 414 | 416 | 290 | 285 | 346 to 350 |
-| cu_window_ff (amp low) | 130 | 157 | 156 | 107 | 107 | 130 |
-| cvout_window_ff | 390 | 470 | 468 | 322 | 318 | 390 |
-| cvout_off_ff | 402 | 482 | 479 | 332 | 332 | 402 |
-| ioff_na | 0.29 | 0.13 | 0.31 | 0.33 | 2.0 | 0.27 to 0.30 |
+| error_amp_mv | -0.024 | -0.044 | -0.037 | -0.051 | -0.082 | SAMPLE_AMP |
+| error_phase_mv | -0.009 | -0.036 | -0.024 | -0.040 | -0.067 | SAMPLE_PHASE |
+| r_eff_amp | 0.8877 | 0.8882 | 0.8880 | 0.8884 | 0.8891 | SAMPLE_RAMP |
+| r_eff_phase | 0.3873 | 0.3880 | 0.3877 | 0.3881 | 0.3888 | SAMPLE_RPHASE |
+| late_shift_mv | -0.021 | -0.011 | -0.020 | -0.022 | -0.022 | |
+| amp_switch_mv | -0.002 | -0.002 | 0.002 | 0.002 | -0.002 | |
+| cu_amp_ff (amp high) | 354 | 422 | 422 | 295 | 290 | |
+| cu_window_ff (amp low) | 156 | 187 | 186 | 128 | 128 | |
+| cvout_window_ff / cvout_off_ff | 390 / 402 | 470 / 482 | 468 / 479 | 322 / 332 | 318 / 332 | |
+| isearch_ua | 90.7 | 29.0 | 50.7 | 160.2 | 167.1 | |
+| ioff_na | 0.28 | 0.14 | 0.32 | 0.32 | 2.04 | |
 
 late_shift_mv is the trip of a phase window one tone period later (az falling 1.56 us after the supply ramp instead of 0.56 us) less the first one, with amp low. amp_switch_mv is the same late window with amp falling 1.16 us before it, less the late window with amp low. Its bisection resolves 4 uV, and it reads zero within 6 uV. The loads on vout are those of the note on standby and load, unchanged. The load on u grows from CT's 107 to 157 fF to 285 to 416 fF while amp is high.
 

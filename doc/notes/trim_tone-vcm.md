@@ -58,6 +58,18 @@ At ff_cold with three mismatch samples (`--corner ff_cold --samples 3 -j 2`, sam
 
 ivcm_avg_ua is the current that vcm delivers, averaged over one whole tone period. It follows (vdd/2 - vcm) / RT and changes sign with the supply, so the common-mode buffer must both source and sink about 10 uA. The tone's amplitude follows the switch, which is weakest at ss_cold with vcm low (52 mVpp at 0.85 V). The search does not depend on it, because phase_det's threshold is a fraction of the same step. noise_ratio stays below 1 because the OTA inputs add a small negative conductance at u, which raises rth without adding noise. By hand, it would fall to about 0.6 if the poly made no noise.
 
+## With phase_det itself on u
+
+The block bench now loads u with phase_det itself, amp high, so that both of its threshold capacitors (CT of 12 units and CA of 15.5) hang on u through its mid-rail gate, in place of the 27 stand-in units. CA's gate (16 kOhm at ss_cold) adds a slower mode, and the settling grows at the slow corners, still inside 2 ns (`signoff sim signoff/aaf4.toml trim_tone phase_det --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, 2026-12-26):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| settle_ns | 1.298 | 1.805 | 1.787 | 0.895 | 0.977 |
+| lag_ns | 0.133 | 0.203 | 0.181 | 0.114 | 0.114 |
+| thd_u_dbc | -92.9 | -79.6 | -89.6 | -106.7 | -107.5 |
+
+The tone's level, centre and currents are those of the table above.
+
 ## Failures on the way
 
 - **busy_n bounce.** With MN1 at 2 um, each tone step kicked busy_n through the 0.6 pF channel of MPT. The gate then took about 2 ns to recover, and the switch resistance moved with it, so u had a slow tail that put settle_ns at 1.49 ns at ss_hot. MN1 is now 8 um, and ss_hot reads 1.23 ns.
