@@ -165,6 +165,7 @@ module trim_ctrl #(
                     if (start_edge) begin
                         busy    <= 1'b1;
                         tone    <= 1'b1;
+                        az      <= 1'b0;
                         found   <= 1'b0;
                         phase   <= '0;
                         mode    <= PHASE;
@@ -179,7 +180,11 @@ module trim_ctrl #(
                     end
                 end
 
+                // phase_det wakes with busy, and its first auto-zero would run while its
+                // stages power up, so az falls with busy and rises again at count 3
                 OPEN: begin
+                    if (!az && periods != '0 && phase == 4'd3)
+                        az <= 1'b1;
                     if (periods == '0 && phase == offset + 4'd7) begin
                         az <= 1'b0;
                         if (mode == ROUND) state <= SWITCH;

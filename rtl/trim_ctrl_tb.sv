@@ -342,8 +342,10 @@ module trim_ctrl_tb;
     end
 
     // window opens: instant, spacing and settling
+    // The az fall that comes with busy wakes phase_det; a window's falls come with no
+    // wait left to count.
     always @(negedge az) begin
-        if (busy && rst_n) begin
+        if (busy && rst_n && dut.periods == '0) begin
             window_open = 1'b1;
             window_latched = 1'b0;
             code_az = code;

@@ -250,7 +250,8 @@ proc bench::check_logic_log {name} {
 }
 
 # The strobes that trim_ctrl gave the analog part during a search, as its buffers drove
-# them. Every tone period is 1 us. Five phase windows come first (amp low), with az falling
+# them. az falls with busy and rises three clk later, which wakes phase_det. Every tone period
+# is 1 us. Five phase windows come first (amp low), with az falling
 # one clk after a tone fall and latch rising one clk after a tone rise; then amp rises once
 # and stays high, and the amplitude windows fall 3, 4 or 5 clk after the tone's edges, at
 # most 18 of them. latch is one clk wide, az is high for 400 ns or more
@@ -304,9 +305,13 @@ proc bench::check_strobes {path busy_rise busy_fall} {
         error "$amplitude_windows amplitude windows in the search, not 1 to 18"
     }
 
-    # each strobe edge at its count after a tone edge
+    # each strobe edge at its count after a tone edge, but for the az fall that comes with
+    # busy and wakes phase_det
     foreach {strobe direction tone_direction} {az fall fall latch rise rise} {
         foreach t [dict get $inside $strobe $direction] {
+            if {$strobe eq "az" && $t < $busy_rise + $clk} {
+                continue
+            }
             set nearest {}
             foreach edge [dict get $inside tone $tone_direction] {
                 if {$edge < $t && ($nearest eq {} || $edge > $nearest)} {
@@ -334,6 +339,9 @@ proc bench::check_strobes {path busy_rise busy_fall} {
     # az high long enough before each fall, and amp still while az is low
     set az_rises [measure::crossings $times [dict get $table v(xanalog.az)] $half rise]
     foreach t [dict get $inside az fall] {
+        if {$t < $busy_rise + $clk} {
+            continue
+        }
         set last {}
         foreach rise $az_rises {
             if {$rise < $t} {

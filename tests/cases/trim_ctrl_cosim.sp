@@ -141,16 +141,17 @@ end
 * strobes: first window, tone period, end of the search
 meas tran busy_rise_us when v(busy)=0.9 rise=1
 meas tran busy_fall_us when v(busy)=0.9 fall=1
-meas tran az_fall_us when v(az)=0.9 fall=1
+meas tran az_fall_us when v(az)=0.9 fall=2
 meas tran latch_rise_us when v(latch)=0.9 rise=1
 meas tran latch_fall_us when v(latch)=0.9 fall=1
 meas tran tone_period_ns trig v(tone) val=0.9 rise=2 targ v(tone) val=0.9 rise=3
 
-* first amplitude window (az fall 6, three clk after the 17th tone fall) and the last
-* rounding window (az fall 11 to latch rise 11, across a two-period wait)
-meas tran amp_az_ns trig v(tone) val=0.9 fall=17 targ v(az) val=0.9 fall=6
+* first amplitude window (az fall 7, three clk after the 17th tone fall) and the last
+* rounding window (az fall 12 to latch rise 11, across a two-period wait); the first az
+* fall comes with busy and wakes phase_det
+meas tran amp_az_ns trig v(tone) val=0.9 fall=17 targ v(az) val=0.9 fall=7
 meas tran amp_latch_ns trig v(tone) val=0.9 rise=18 targ v(latch) val=0.9 rise=6
-meas tran round_window_ns trig v(az) val=0.9 fall=11 targ v(latch) val=0.9 rise=11
+meas tran round_window_ns trig v(az) val=0.9 fall=12 targ v(latch) val=0.9 rise=11
 let amp_az_ns = amp_az_ns * 1e9
 let amp_latch_ns = amp_latch_ns * 1e9
 let round_window_ns = round_window_ns * 1e9

@@ -62,10 +62,10 @@ The counts are set in half-unit steps, and the amplitude threshold uses one. A h
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | tt, 5 samples |
 |---|---|---|---|---|---|---|
-| error_amp_mv | -0.024 | -0.044 | -0.037 | -0.051 | -0.082 | SAMPLE_AMP |
-| error_phase_mv | -0.009 | -0.036 | -0.024 | -0.040 | -0.067 | SAMPLE_PHASE |
-| r_eff_amp | 0.8877 | 0.8882 | 0.8880 | 0.8884 | 0.8891 | SAMPLE_RAMP |
-| r_eff_phase | 0.3873 | 0.3880 | 0.3877 | 0.3881 | 0.3888 | SAMPLE_RPHASE |
+| error_amp_mv | -0.024 | -0.044 | -0.037 | -0.051 | -0.082 | -0.028 to -0.005 |
+| error_phase_mv | -0.009 | -0.036 | -0.024 | -0.040 | -0.067 | -0.020 to -0.005 |
+| r_eff_amp | 0.8877 | 0.8882 | 0.8880 | 0.8884 | 0.8891 | 0.8872 to 0.8878 |
+| r_eff_phase | 0.3873 | 0.3880 | 0.3877 | 0.3881 | 0.3888 | 0.3872 to 0.3876 |
 | late_shift_mv | -0.021 | -0.011 | -0.020 | -0.022 | -0.022 | |
 | amp_switch_mv | -0.002 | -0.002 | 0.002 | 0.002 | -0.002 | |
 | cu_amp_ff (amp high) | 354 | 422 | 422 | 295 | 290 | |
