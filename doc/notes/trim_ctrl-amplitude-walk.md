@@ -48,6 +48,10 @@ Counts are clk periods within the tone period, with the tone high for counts 0 t
 
 The three windows of one decision, and the three rounding windows, follow each other with pairs 1, 2 and 3, so az stays high for 7 clk (437.5 ns) between them. Between the last decision and the first rounding window az would be high for only 4 to 6 clk, so the first rounding window opens in the next tone period. amp changes only one clk after az has risen.
 
+## Waking phase_det
+
+phase_det's enable is busy, and its stage 1 is zeroed by a pulse that follows az rising (or en rising while az is high). Left at that, the first auto-zero of a search ran while phase_det's stages were still powering up, and in one mismatch sample at ff_cold the first phase window then decided wrong with 34 mV of margin: bit 4 was kept and the search ended on code 20, found low, where code 4 was best (autotrim bench, 2026-12-26). az now falls with busy and rises again at count 3, three clk later, so phase_det is zeroed afresh once it is awake. The first window follows four periods later. The testbench and the autotrim bench's strobe check pass over that first fall.
+
 ## Waits
 
 | after | wait before the next sample |
