@@ -281,7 +281,7 @@ The first cut of aaf4 was read as netlists, RTL, benches, notes and the search's
    * - 31
      - medium
      - CPU time. A CI run of the first cut on another machine took 42 min and 266 core-minutes, twice the table's 120, so a budget met by one fast run does not keep CI near 30 minutes.
-     - Both filters' configurations are cut toward 80 core-minutes together: nodesets of pbias and the sections' inner nodes for aaf (its operating points no longer fall back to gmin stepping), transients of aaf that start from the operating point where nothing needs the supply ramp, the stability benches as one deck for the filter and one for each follower, and the autotrim bench stops one 100 kHz period after busy falls (0.2 us after it for a mismatch sample, whose rows read only the cutoff). The figure reached is in doc/notes/cpu-budget.md.
+     - Not met. aaf went from 57.1 to 45.2 core-minutes with nodesets of pbias and n1 (its operating points no longer fall back to gmin stepping), transients that start from the operating point where nothing needs the supply ramp, and stability decks per OTA place. aaf4 grew from 63.0 to 99.0, mostly in the autotrim bench (54.0), whose search is longer with the amplitude walk, and in a noise deck that now takes tt's pbias as a guess at every corner. Both together took 144.3 core-minutes in the CI run of 2026-12-26 (22 min 45 s on 8 cores), against the 80 asked. doc/notes/cpu-budget.md gives the table and what is left to cut.
      - the table in doc/notes/cpu-budget.md
    * - 32
      - medium

@@ -250,12 +250,12 @@ proc bench::check_logic_log {name} {
 }
 
 # The strobes that trim_ctrl gave the analog part during a search, as its buffers drove
-# them. az falls with busy and rises three clk later, which wakes phase_det. Every tone period
-# is 1 us. Five phase windows come first (amp low), with az falling
-# one clk after a tone fall and latch rising one clk after a tone rise; then amp rises once
-# and stays high, and the amplitude windows fall 3, 4 or 5 clk after the tone's edges, at
-# most 18 of them. latch is one clk wide, az is high for 400 ns or more
-# before it falls, and amp never moves while az is low.
+# them. az falls with busy and rises three clk later, which wakes phase_det. Every tone
+# period is 1 us. Five phase windows come first (amp low), with az falling one clk after a
+# tone fall and latch rising one clk after a tone rise; then amp rises once and stays high,
+# and the amplitude windows fall 3, 4 or 5 clk after the tone's edges, at most 18 of them.
+# latch is one clk wide, az is high for 400 ns or more before it falls, and amp never moves
+# while az is low.
 proc bench::check_strobes {path busy_rise busy_fall} {
     set table [measure::read_table $path]
     set times [dict get $table time]

@@ -10,4 +10,4 @@ A run of the filter in trim mode at a fixed code, with trim_tone's tone on u and
 
 ## The fix
 
-The threshold bench now runs the filter in trim mode at the two codes around 1 MHz and shifts the AC readings of every code by what the transient reads there (doc/notes/aaf4-threshold.md). At tt the ratios became 0.392 and 0.900, and phase_det was redrawn with CT of 12 units and CT + CA of 28. The shift itself varies over the corners, from 0.021 of the tone step at the slow corners to 0.056 at the fast ones, and that spread is now the largest term of the amplitude decision's budget (doc/notes/aaf4-decision-budget.md).
+The threshold bench now runs the filter in trim mode at the two codes around 1 MHz and shifts the AC readings of every code by what the transient reads there (doc/notes/aaf4-threshold.md). At tt the ratios became 0.392 and 0.900, and phase_det was redrawn with CT of 12 units and CT + CA of 28. The search itself then read about 1% below the bench's steady transient, partly because each auto-zero of phase_det kicks vout through CS before the next sample: the bench now runs phase_det's strobes in its transients, and the amplitude threshold was set at 27.5 units, a half-unit step, to centre the search's own landings (doc/notes/aaf4-threshold.md). The shift itself varies over the corners, from 0.021 of the tone step at the slow corners to 0.056 at the fast ones, and that spread is now the largest term of the amplitude decision's budget (doc/notes/aaf4-decision-budget.md).

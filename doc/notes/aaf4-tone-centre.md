@@ -1,13 +1,13 @@
 # The tone's centre and the searched code
 
-trim_tone's string runs from vdd to vss, so the tone's centre follows vdd/2, while the filter's input common mode in use is set by whatever drives vin. The plan asked for the code that the search finds with the tone centred at 0.81, 0.9 and 0.99 V, at tt, to equal the one at 0.9 V. `make centre` runs the autotrim bench with the string fed from two sources a supply apart, centred on each voltage, with everything else as in the autotrim bench (vin at 0.9 V DC). Its run of 2026-12-25:
+The filter's cutoff at a fixed code moves by about 0.2% for every 10 mV of input common mode, because the transconductor's G rises with it. The first cut made the search's tone from a resistor string between vdd and vss, so the tone sat at vdd/2 while the signal sat at 0.9 V, and the search landed about 2% low at 1.98 V and 2% high at 1.62 V. With the tone on vcm (doc/notes/trim_tone-vcm.md), the tone sits within 3 mV of the vcm pin at every corner, and the search sees the filter at the common mode that it will filter at, as long as vcm is the signal's common mode.
 
-| tone centre | code found | cutoff at that code, vin at 0.9 V |
-|---|---|---|
-| 0.81 V | 12 | 0.997 MHz |
-| 0.90 V | 12 | 0.997 MHz |
-| 0.99 V | 11 | 0.961 MHz |
+`make centre` runs the autotrim bench at tt with vin's DC level and vcm moved together to 0.85, 0.9 and 0.95 V (vcm behind its 100 Ohm, as in every bench), and reads the cutoff at the code found from an AC run at that same common mode. Its run of 2026-12-26, with the extracted ota_trim:
 
-At 0.99 V the search lands one code lower. The transconductor's G rises with its input common mode, so the cutoff that the search sees at 0.99 V is higher than the one at 0.9 V, and the search takes one code less to put it on 1 MHz. At tt code 12 sits 0.1 of a code step from the threshold and code 11 1.0 step below it (threshold bench, doc/notes/aaf4-threshold.md), so the shift of 90 mV in common mode moved the decision by more than half a step. The cutoff at the code found is still within 5% of 1 MHz when the signal is then filtered at 0.9 V, but the margin is gone.
+| common mode of vin and vcm | code found | found | cutoff at that code and common mode |
+|---|---|---|---|
+| 0.85 V | 12 | high | 0.987 MHz |
+| 0.90 V | 12 | high | 0.997 MHz |
+| 0.95 V | 12 | high | 1.007 MHz |
 
-So the claim of the plan holds at 0.81 V and not at 0.99 V. An integrator should keep the signal's common mode at vdd/2, where the tone sits, and the datasheet of aaf4 must say so. The run was made at tt alone, and the corners were not run.
+The cutoff at code 12 moves by 1% for 50 mV of common mode either way, and one code step at tt is about 3.5%, so all three searches keep code 12, the best code at 0.9 V. The first cut's search with the tone at 0.99 V and the signal at 0.9 V landed one code low, at 0.961 MHz. The search no longer needs the signal's common mode at vdd/2. It needs vcm at the signal's common mode, which the ADC's common-mode reference gives.

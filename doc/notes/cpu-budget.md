@@ -1,57 +1,55 @@
 # CPU budget of the sign-offs
 
-CI must end within 120 minutes on a machine of 2 cores, so each filter's configuration keeps to 100 core-minutes, measured bench by bench. `make cpu-table` (doc/tables/cpu_table.tcl) reads the run folders of the last sign-off of each configuration: signoff runs each simulation in a folder of its own on one core (`set num_threads=1`), so the time from the first file of a folder to its last is that run's time on its core. The times include the wait for memory and caches that the other runs of the same sign-off cause, so they are a little higher than the same runs alone.
+CI must end within 120 minutes on a machine of 2 cores, so both filters' configurations together should keep to 80 core-minutes, measured bench by bench, with every locked row keeping its corners and samples. `make cpu-table` (doc/tables/cpu_table.tcl) reads the run folders of the last sign-off of each configuration: signoff runs each simulation in a folder of its own on one core (`set num_threads=1`), so the time from the first file of a folder to its last is that run's time on its core. The times include the wait for memory and caches that the other runs of the same sign-off cause, so they are higher than the same runs alone.
+
+The budget is not met. The last CI run took 144.3 core-minutes for both filters, against 120.1 in the run before this change and 80 asked.
 
 ## The table
 
-Measured on 2026-12-26 from the sign-off runs of `make check` in the run of `.ci/run` on a clean clone of the commit "Share the tone gain between the tone and autotrim benches", with an empty HOME, on this machine: 8 cores, 23 GB of memory, every configuration run with signoff's default parallelism. The whole CI run took 19 min 1 s of wall time. "runs" counts corners and mismatch samples, and a fault's runs are the benches that its planted copy ran.
+Measured on 2026-12-26 from the sign-off runs of `make check` in the run of `.ci/run` on a clean clone of the commit "Note the wake pulse of phase_det", with an empty HOME, on this machine: 8 cores, 23 GB of memory, every configuration run with signoff's default parallelism. The whole CI run took 22 min 45 s of wall time and ended with exit code 0. "runs" counts corners and mismatch samples, and a fault's runs are the benches that its planted copy ran.
 
 **aaf** (`signoff run signoff/aaf.toml`)
 
-| bench | runs | core-minutes |
-|---|---|---|
-| fault fault_circuit | 3 | 0.5 |
-| fault fault_model_circuit | 7 | 5.5 |
-| kick | 5 | 3.7 |
-| model | 5 | 7.0 |
-| noise | 5 | 2.0 |
-| stability | 5 | 4.8 |
-| step | 5 | 2.9 |
-| supply | 1 | 0.6 |
-| thd | 15 | 7.8 |
-| tone | 5 | 10.6 |
-| trim | 15 | 11.8 |
-| all | | 57.1 |
+| bench | runs | core-minutes | before this change |
+|---|---|---|---|
+| fault fault_circuit | 3 | 0.6 | 0.5 |
+| fault fault_model_circuit | 7 | 7.0 | 5.5 |
+| kick | 5 | 2.0 | 3.7 |
+| model | 5 | 8.9 | 7.0 |
+| noise | 5 | 1.5 | 2.0 |
+| stability | 5 | 1.5 | 4.8 |
+| step | 5 | 3.0 | 2.9 |
+| supply | 1 | 0.8 | 0.6 |
+| thd | 15 | 4.7 | 7.8 |
+| tone | 5 | 8.5 | 10.6 |
+| trim | 15 | 6.8 | 11.8 |
+| all | | 45.2 | 57.1 |
 
 **aaf4** (`signoff run signoff/aaf4.toml`)
 
-| bench | runs | core-minutes |
-|---|---|---|
-| autotrim | 10 | 33.0 |
-| noise | 5 | 5.0 |
-| stability | 5 | 5.5 |
-| supply | 1 | 0.7 |
-| thd | 10 | 5.9 |
-| trim | 15 | 12.9 |
-| all | | 63.0 |
+| bench | runs | core-minutes | before this change |
+|---|---|---|---|
+| autotrim | 10 | 54.0 | 33.0 |
+| noise | 5 | 10.8 | 5.0 |
+| stability | 5 | 5.0 | 5.5 |
+| supply | 1 | 1.0 | 0.7 |
+| thd | 10 | 6.9 | 5.9 |
+| trim | 15 | 21.3 | 12.9 |
+| all | | 99.0 | 63.0 |
 
-Both filters together: 120.1 core-minutes.
+ota_trim's own sign-off adds its follower runs (0.1 core-minutes) and its DRC, LVS and extraction, which the table does not count. On a machine of 2 cores the 144 core-minutes, the builds and the tests would take about 80 minutes if each run kept the time it took here, inside the 120 minutes that CI allows; this is an estimate, not a run on 2 cores. The longest single run is aaf4's autotrim bench at ff_cold (596 s).
 
-Both filters keep within 100 core-minutes: aaf at 57.1 and aaf4 at 63.0. The times vary from run to run on this machine. An earlier CI run of the same day, on the same benches and netlists, took 27 min 19 s and measured 81.6 and 92.9 core-minutes, so the budget is judged on that larger pair: aaf4 has the smaller margin. ota_trim's own sign-off adds its follower runs (0.1 core-minutes) and its DRC, LVS and extraction (4, 2 and 2 s in the same run), which the table does not count. On a machine of 2 cores the two filters' 120 to 175 core-minutes, the builds and the tests would take about 65 to 90 minutes if each run kept the time it took here; this is an estimate from the two tables, not a run on 2 cores. The longest single run is aaf4's autotrim bench at ff_cold, so the wall time on 2 cores is set by the sum, not by one run. In the CI run signoff printed N/A for its lock check, because a clean clone in /tmp has no ../shared/lock beside it; `signoff lock` in the project's own checkout found the three locked files unchanged (LOCK PASS).
+## What was cut
 
-## Where the time went, and what was cut
+- aaf's operating points fell back to gmin stepping at about half of the codes, 1.5 to 2.4 s each. Nodesets of pbias and n1 (benches/nodesets/, `make nodesets`) let Newton converge directly, and the trim bench at tt went from 53 s to 26 s with the same cutoffs (doc/notes/aaf4-operating-points.md).
+- aaf's tone, thd and kick benches start from the operating point instead of a supply ramp, since none of their figures needs the start-up: the tone transients are 12 us instead of 16, the 1 MHz level runs 6 us instead of 10, the thd run 22 us instead of 26, and the kick run 3 us instead of 8. Their figures at tt and ff_hot came out the same as before.
+- Both stability benches run each OTA place as a follower deck of its own (no m on ota_trim), and aaf's took 18 s at tt instead of 67 s.
+- The autotrim bench stops one 100 kHz period after busy falls, and a mismatch sample, whose row reads only the cutoff, 0.2 us after it.
 
-aaf took about 192 core-minutes before this landing (thd about 200 s a run, tone 380 s, kick 330 s, step 210 s, trim 100 s). What changed, with every locked row keeping its corners and samples:
+## What grew, and why the budget is missed
 
-- trim: the trim procedure runs in one ngspice session (bench::trim), and the trim bench reads it from its own 32-code sweep instead of a second session; the codes are swept in Gray order.
-- thd: two periods of 100 kHz from 5.9 us at a 50 ns step, instead of a longer record from 21 us.
-- tone: one 100 kHz period from 5.9 us at 10 ns.
-- kick, step: the switch and the step at 6 us, once pbias has settled (doc/notes/startup-pbias.md), with the step recorded from the start so that the same run prints the start-up time.
-- supply: a 10 us transient.
+- autotrim: the search itself grew from 23 to 24 us to 28 to 37 us with the amplitude walk and rounding, and the amplitude windows put more edges into every tone period. Its runs took 274 to 323 s at every corner and sample but ff_cold, which took 596 s.
+- aaf4's trim bench: 68 to 111 s a run in the CI run, against 54 s for the same run at tt alone, so most of its growth is the contention of the other runs of the same sign-off.
+- aaf4's noise deck is a regression of this change. It cannot name its corner, so it takes tt's nodesets at every corner, and tt's file now also holds pbias and the sections' inner nodes. At ss_cold, ss_hot and ff_cold, tt's pbias misleads Newton, which falls back to gmin stepping nine times a run (the runs took 120 to 248 s there, against 28 to 43 s at tt and ff_hot). Writing tt's file with the cells' nodes alone, as before, takes that back.
 
-aaf4 repeats aaf's benches on a circuit with 13 cells, two more leaves and nine kit buffers, and adds the search transient:
-
-- autotrim: trim_ctrl's clock is a digital node (doc/notes/aaf4-logic-in-ngspice.md), the search waits 2.4 us a bit (doc/notes/aaf4-settling-waits.md), the clock stops after the search, and the transient runs at a 20 ns maximum step, from the ramp to one 100 kHz period recorded from 32 us. A trial at 25 ns (2026-12-26) found the same codes at every corner but took longer at ff_cold (680 s against 451 s) and saved little elsewhere, so it was dropped.
-- trim, thd, noise and stability: the operating points start from nodesets of the standby state, KLU stays in force in the stability deck, and the stability deck's follower banks are single cells with m (doc/notes/aaf4-operating-points.md). The noise deck solves its search's AC runs with KLU and its .noise with the sparse solver.
-
-The first full sign-off of aaf4 took 126 core-minutes (2026-12-26, `signoff run signoff/aaf4.toml -j 7`, before the operating-point fixes).
+Together the cuts saved about 12 core-minutes on aaf, while aaf4 grew by 36. The autotrim bench alone takes 54 core-minutes of the 80, so the budget needs a cheaper search transient as well as the fix above: a shorter record of the filtered tones, fewer edges in the amplitude windows, or a model of the search's decisions around the transistor filter for the mismatch samples.
