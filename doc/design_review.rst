@@ -281,7 +281,7 @@ The first cut of aaf4 was read as netlists, RTL, benches, notes and the search's
    * - 31
      - medium
      - CPU time. A CI run of the first cut on another machine took 42 min and 266 core-minutes, twice the table's 120, so a budget met by one fast run does not keep CI near 30 minutes.
-     - Not met. aaf went from 57.1 to 45.2 core-minutes with nodesets of pbias and n1 (its operating points no longer fall back to gmin stepping), transients that start from the operating point where nothing needs the supply ramp, and stability decks per OTA place. aaf4 grew from 63.0 to 99.0, mostly in the autotrim bench (54.0), whose search is longer with the amplitude walk, and in a noise deck that now takes tt's pbias as a guess at every corner. Both together took 144.3 core-minutes in the CI run of 2026-12-26 (22 min 45 s on 8 cores), against the 80 asked. doc/notes/cpu-budget.md gives the table and what is left to cut.
+     - Not met. aaf went from 57.1 to 45.2 core-minutes with nodesets of pbias and n1 (its operating points no longer fall back to gmin stepping), transients that start from the operating point where nothing needs the supply ramp, and stability decks per OTA place. aaf4 grew from 63.0 to 99.0, mostly in the autotrim bench (54.0), whose search is longer with the amplitude walk, and in a noise deck whose operating points now fall back to gmin stepping at three corners. Both together took 144.3 core-minutes in the CI run of 2026-12-26 (22 min 45 s on 8 cores), against the 80 asked. doc/notes/cpu-budget.md gives the table and what is left to cut.
      - the table in doc/notes/cpu-budget.md
    * - 32
      - medium

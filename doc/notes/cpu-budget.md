@@ -50,6 +50,6 @@ ota_trim's own sign-off adds its follower runs (0.1 core-minutes) and its DRC, L
 
 - autotrim: the search itself grew from 23 to 24 us to 28 to 37 us with the amplitude walk and rounding, and the amplitude windows put more edges into every tone period. Its runs took 274 to 323 s at every corner and sample but ff_cold, which took 596 s.
 - aaf4's trim bench: 68 to 111 s a run in the CI run, against 54 s for the same run at tt alone, so most of its growth is the contention of the other runs of the same sign-off.
-- aaf4's noise deck is a regression of this change. It cannot name its corner, so it takes tt's nodesets at every corner, and tt's file now also holds pbias and the sections' inner nodes. At ss_cold, ss_hot and ff_cold, tt's pbias misleads Newton, which falls back to gmin stepping nine times a run (the runs took 120 to 248 s there, against 28 to 43 s at tt and ff_hot). Writing tt's file with the cells' nodes alone, as before, takes that back.
+- aaf4's noise deck grew from 5.0 to 10.8 core-minutes. It cannot name its corner, so it takes tt's nodesets at every corner, and at ss_cold, ss_hot and ff_cold its operating points now fall back to gmin stepping nine times a run (the runs took 120 to 248 s there, against 28 to 43 s at tt and ff_hot). Writing tt's file with the nodes of trim_tone and phase_det alone, as before, did not help: a run at ss_cold still stepped nine times and took 123 s alone (`signoff sim`, 2026-12-26, not committed). The new nodes of trim_tone and phase_det in standby, whose voltages only leakage sets, are the likely cause, and a noise bench that takes its own corner's nodesets, as the Tcl benches do, the likely cure; neither was tried.
 
-Together the cuts saved about 12 core-minutes on aaf, while aaf4 grew by 36. The autotrim bench alone takes 54 core-minutes of the 80, so the budget needs a cheaper search transient as well as the fix above: a shorter record of the filtered tones, fewer edges in the amplitude windows, or a model of the search's decisions around the transistor filter for the mismatch samples.
+Together the cuts saved about 12 core-minutes on aaf, while aaf4 grew by 36. The autotrim bench alone takes 54 core-minutes of the 80, so the budget needs a cheaper search transient as well as a cure for the noise deck: a shorter record of the filtered tones, fewer edges in the amplitude windows, or a model of the search's decisions around the transistor filter for the mismatch samples.
