@@ -2,8 +2,6 @@
 source [file join [file dirname [info script]] .. lib bench.tcl]
 bench::use aaf4
 
-set vdd [bench::vdd]
-
 # sections: codes 0 and 31, then the three codes around the estimate of the one nearest 1 MHz
 proc section_lines {code} {
     return [list {*}[bench::alter_code $code] \
