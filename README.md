@@ -151,7 +151,7 @@ aaf4 takes the same supply, reference, input and load as aaf, and adds the ports
 
 To trim, the MCU drives vcm (its ADC's common-mode reference serves), pulses start and waits for busy to fall. The search took 27.6 to 34.7 us from the start pulse at 16 MHz in the 27 runs of doc/notes/aaf4-search-table.md (corners, mismatch samples and crossings), and never takes more than 45.7 us (trim_ctrl's testbench). Then it reads found. With found high, tcode4 to tcode0 hold the code, which the cells take with auto high, and which the MCU can store and put back on code4 to code0 with auto low. With found low the search ran against the end of the range, for example because vcm was not up: with vcm at 0 V or left open the search ended after 18.7 us on code 31 with found low and the input back on vin (`make vcm`, tt, 2026-12-26). With auto high the cells then take code 31, so the MCU should put its stored code on code4 to code0 with auto low, check vcm and search again. During a search aaf4 draws 316 uA from vdd at tt, against 178 uA with the clock stopped (supply bench).
 
-The cutoff drifts with temperature after a trim (about -0.33%/K, aaf's "Drift after one trim" in doc/datasheet.md). aaf4 retrims with one start pulse: after a temperature change of about 20 °C, the MCU pulses start again and loses up to 46 us of signal. The signal's common mode need not sit at vdd/2 any more: with vin and vcm moved together to 0.85 and 0.95 V at tt, the search found code 12 each time, whose cutoff at that same common mode is 0.987 and 1.007 MHz, against 0.997 MHz at 0.9 V (`make centre`, doc/notes/aaf4-tone-centre.md).
+The cutoff drifts with temperature after a trim (about -0.17%/K, aaf's "Drift after one trim" in doc/datasheet.md). aaf4 retrims with one start pulse: after a temperature change of about 20 °C, or a change of supply, the MCU pulses start again and loses up to 46 us of signal. The signal's common mode need not sit at vdd/2 any more: with vin and vcm moved together to 0.85 and 0.95 V at tt, the search found code 12 each time, whose cutoff at that same common mode is 0.987 and 1.007 MHz, against 0.997 MHz at 0.9 V (`make centre`, doc/notes/aaf4-tone-centre.md).
 
 ## Tools
 

@@ -1,6 +1,6 @@
 # ardgmc datasheet
 
-ardgmc is a second-order Butterworth gm-C low-pass filter with a 1 MHz cutoff for SKY130 (sky130A). It sits in front of the SAR ADC of a microcontroller as its anti-alias filter, drives the ADC's 1 pF sampling capacitor directly, and runs from one supply of 1.62 to 1.98 V over -40 to 85 °C. Both integrators use Krummenacher's linearized transconductor with a symmetric output, and a 5-bit code on pins sets the tail current, and so the transconductance, of every OTA. The MCU finds the code once with the trim procedure below, and the cutoff is then within 5% of 1 MHz at every process and supply corner.
+ardgmc is a second-order Butterworth gm-C low-pass filter with a 1 MHz cutoff for SKY130 (sky130A). It sits in front of the SAR ADC of a microcontroller as its anti-alias filter, drives the ADC's 1 pF sampling capacitor directly, and runs from one supply of 1.62 to 1.98 V over -40 to 85 °C. Both integrators use Krummenacher's linearized transconductor with a symmetric output, and a 5-bit code on pins sets the tail current, and so the transconductance, of every OTA. The MCU finds the code with the trim procedure below at its operating supply, and the cutoff is then within 5% of 1 MHz at every process and supply corner.
 
 Unless another run is named beside a figure, every figure in this datasheet comes from the extracted core and was printed by `make check` (the sign-off runs of ota_trim and aaf) in the last run of `.ci/run` on a clean clone on 2026-12-26, the one whose CPU time doc/notes/cpu-budget.md gives (an earlier CI run of the same day printed the same figures). The runs outside CI named in the sections below (block, plots, model table, drift, offset, crossings, schematic) were made on 2026-12-25, before bias_gen's output diode was enlarged; that change moved the supply current and the start-up, not the unit current of 77 nA, and those runs were not made again. The extracted core is ota_trim as laid out by layout/ota_trim.tcl and extracted with capacitance by Magic, in all 13 OTA places. bias_gen, the MIM arrays and the 1 kOhm source stay schematic.
 
@@ -80,14 +80,14 @@ bias_gen has no self-biased loop, so it needs no start-up circuit and the filter
 
 ## Trim procedure
 
-The MCU trims once at power-up, or whenever its temperature has moved far enough to matter (see "Drift after one trim").
+The MCU trims at power-up, and again whenever its temperature or its supply has moved far enough to matter (see "Drift after one trim"). A code holds only near the supply at which it was found. At ff and -40 °C, the code found at 1.98 V puts the cutoff below 0.95 MHz once the supply falls to 1.62 V.
 
 1. Apply a 10 kHz tone of 20 mVpp at vin and measure its amplitude at vout (for example with the ADC and a Goertzel sum). This is the reference.
 2. Apply a 1 MHz tone of the same 20 mVpp and measure its amplitude. The gain is the ratio of the two, in dB.
 3. Search the code from the MSB down. Start from code 0, and for each bit from 16 down to 1 set it, measure, and keep it if the gain is -3.01 dB or lower.
 4. Measure the two neighbours of the result, and keep the code of the three whose gain lies nearest -3.01 dB (the lower code on a tie).
 
-One code step moves the 1 MHz gain by about 0.23 dB. Keep the tone at 20 mVpp, because the gain shifts with level (at 200 mVpp by +0.16 dB at tt, +0.46 dB at ff_hot and -0.41 dB at ss_cold), and a larger tone can move the code by one. The trimmed codes were 12 at tt, 14 at ss_cold, 21 at ss_hot, 5 at ff_cold and 11 at ff_hot.
+One code step moves the 1 MHz gain by 0.2 to 0.4 dB, most at low codes (the cutoff steps of the model table). Keep the tone at 20 mVpp, because the gain shifts with level (at 200 mVpp by +0.16 dB at tt, +0.46 dB at ff_hot and -0.41 dB at ss_cold), and a larger tone can move the code by one. The trimmed codes were 12 at tt, 14 at ss_cold, 21 at ss_hot, 5 at ff_cold and 11 at ff_hot.
 
 ## Driving the ADC
 
