@@ -48,7 +48,7 @@ Findings of the plan review
    * - 7
      - low
      - The drift wording named mobility, but a weak-inversion G at constant current drifts with kT/q, about -0.33%/K.
-     - Wording corrected in the datasheet. The drift report gives the cutoff over temperature after one trim at 27 °C from the model, with the transistors beside it at both ends at tt. It reads -0.17%/K at tt, half the kT/q estimate.
+     - Wording corrected in the datasheet. The drift report gives the cutoff over temperature after one trim at 27 °C from the model, with the transistors beside it at both ends at tt.
      - make drift, drift table in the datasheet
 
 Cases of the second reading
