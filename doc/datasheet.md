@@ -80,7 +80,7 @@ bias_gen has no self-biased loop, so it needs no start-up circuit and the filter
 
 ## Trim procedure
 
-The MCU trims at power-up, and again whenever its temperature or its supply has moved far enough to matter (see "Drift after one trim"). A code holds only near the supply at which it was found. At ff and -40 °C, the code found at 1.98 V puts the cutoff below 0.95 MHz once the supply falls to 1.62 V.
+The MCU trims at power-up, and again whenever its temperature or its supply has moved far enough to matter (see "Drift after one trim"). A code holds only near the supply at which it was found. At ff and -40 °C, the code found at 1.98 V puts the cutoff below 0.95 MHz once the supply falls to 1.62 V: with low R and C, code 5 gave 0.978 MHz at 1.98 V and 0.934 MHz at 1.62 V, where code 7 gave 1.021 MHz (trim bench on the extracted core, `signoff sim` at ff_cold and at the same corner on 1.62 V, 2026-12-26; the second corner is not in a committed configuration).
 
 1. Apply a 10 kHz tone of 20 mVpp at vin and measure its amplitude at vout (for example with the ADC and a Goertzel sum). This is the reference.
 2. Apply a 1 MHz tone of the same 20 mVpp and measure its amplitude. The gain is the ratio of the two, in dB.
